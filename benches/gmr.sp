@@ -1,0 +1,70 @@
+* gmr: gm of a core-unit replica on isrc0, times R
+* ------------------------------------------------------------------------------
+* gmr.sp   gm*R of a replica of the M1 unit at Vds = 0.9 V
+* ------------------------------------------------------------------------------
+.include ../cells/granite_bias.spice
+.include ../cells/gb_rdeg.spice
+.include loads.spice
+
+* steady supply, pd low
+vsupply supply 0 {vdd}
+rsupply supply vdd 10
+vpd     pd 0 0
+vload   vload 0 {vdd}
+
+xdut vdd 0 vdd pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
++ isrc0 isrc1 isrc2 isrc3 granite_bias
+xl_isnk0 isnk0 vload sink_load
+xl_isnk1 isnk1 vload sink_load
+xl_isnk2 isnk2 vload sink_load
+xl_isnk3 isnk3 vload sink_load
+xl_isnk4 isnk4 vload sink_load
+xl_isnk5 isnk5 vload sink_load
+xl_isnk6 isnk6 vload sink_load
+xl_isnk7 isnk7 vload sink_load
+xl_isrc1 isrc1 source_load
+xl_isrc2 isrc2 source_load
+xl_isrc3 isrc3 source_load
+
+* ------------------------------------------------------------------------------
+* Replica on isrc0
+* ------------------------------------------------------------------------------
+* The replica must have the M1 unit's size in gb_core. Its drain is held at
+* 0.9 V, and an integrator (F into a 1 F capacitor) moves its gate until it
+* carries exactly the isrc0 current, so at DC no current enters vhold.
+cwire isrc0 0 2p
+vmsrc isrc0 drep 0
+vhold drep 0 0.9
+fservo 0 servo vhold 1
+cservo servo 0 1
+vac   gate servo dc 0 ac 1
+xrep  drep gate 0 0 sky130_fd_pr__nfet_01v8 w=88 l=2 nf=4 ad=12.76 as=19.14 pd=89.16 ps=133.7
+.nodeset v(servo)=0.5
+
+* ------------------------------------------------------------------------------
+* R on a second resistor at 1 uA
+* ------------------------------------------------------------------------------
+ir 0 rtop 1u
+xr2 rtop 0 gb_rdeg
+
+.control
+set num_threads=1
+op
+let irep = i(vmsrc)
+let vgate = v(servo)
+let resistance = v(rtop) / 1e-6
+echo "replica current: $&irep A, gate $&vgate V"
+echo "R: $&resistance ohm"
+if irep < 0.5e-6
+  echo "dead operating point: no gm*R figure"
+  quit 1
+end
+set resistance_text = "$&resistance"
+
+ac lin 1 1k 1k
+let gm = abs(i(vhold))
+let gm_r = gm * $resistance_text
+echo "gm: $&gm S"
+echo "gm_r = $&gm_r"
+.endc
+.end

@@ -1,0 +1,107 @@
+* ------------------------------------------------------------------------------
+* gb_dist.spice   Cascoded sink and source distribution
+* ------------------------------------------------------------------------------
+
+.subckt gb_dist vdd vss pd vg vgn vcp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
++ isrc0 isrc1 isrc2 isrc3
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+* inverter for pdb
+xinv_p     pdb       pd        vdd       vdd       sky130_fd_pr__pfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ small, pd is static
+xinv_n     pdb       pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode gates to their on rails, vgnd off
+xoff_vcp   vcp       pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long L keeps leakage off vcp
+xoff_vcn   vcn       pdb       vdd       vdd       sky130_fd_pr__pfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vgnd  vgnd      pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long L keeps leakage off vgnd
+
+* ------------------------------------------------------------------------------
+* Source level shift (vcp)
+* ------------------------------------------------------------------------------
+
+xshift_on  shift_top pd        vdd       vdd       sky130_fd_pr__pfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drops 2.5 mV at 0.5 uA
+xshift_p   vcp       vcp       shift_top vdd       sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Vsg 1.13 V at 0.5 uA, main keeps 0.45 V
+xshift_pi  vcp       vgn       vss       vss       sky130_fd_pr__nfet_01v8      w=44 l=2 nf=2 ad=6.38 as=12.76 pd=46.58 ps=93.16   $ half an M1 unit, 0.5 uA
+xbypass_p  vcp       vss                           sky130_fd_pr__cap_mim_m3_1   w=30 l=30   $ 1.8 pF, several times its gate load
+
+* ------------------------------------------------------------------------------
+* Sink level shift (vcn)
+* ------------------------------------------------------------------------------
+
+* The vcn feed must source from vdd and not from shift_top. In power-down it is
+* then fully on and helps hold vcn high, and it cannot leak from vcn through the
+* vcp diode into the vcp switch.
+xshift_ni  vcn       vcp       vdd       vdd       sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ copy of the vcp diode, 0.5 uA
+xshift_n   vcn       vcn       shift_bot vss       sky130_fd_pr__nfet_01v8      w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sink main Vds 0.18 to 0.24 V
+xshift_off shift_bot pdb       vss       vss       sky130_fd_pr__nfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbypass_n  vcn       vdd                           sky130_fd_pr__cap_mim_m3_1   w=30 l=30   $ 1.8 pF, twice the cascode gates
+
+* ------------------------------------------------------------------------------
+* Sink feeder and reference
+* ------------------------------------------------------------------------------
+
+xfeed_m    feed_mid  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ main unit, one to one with the core
+xfeed_c    vgnd      vcp       feed_mid  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt W/L 2, Vsg 0.58 V at 1 uA
+xref_c     vgnd      vcn       ref_mid   vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ W/L 4, Vdsat under 0.1 V
+xref_m     ref_mid   vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 120 um2, Vov 0.17 V, 0.35% per device
+
+* ------------------------------------------------------------------------------
+* Sinks
+* ------------------------------------------------------------------------------
+
+xsnk_c0    isnk0     vcn       snk_mid0  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as xref_c
+xsnk_m0    snk_mid0  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ as xref_m
+xsnk_c1    isnk1     vcn       snk_mid1  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk_m1    snk_mid1  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsnk_c2    isnk2     vcn       snk_mid2  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk_m2    snk_mid2  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsnk_c3    isnk3     vcn       snk_mid3  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk_m3    snk_mid3  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsnk_c4    isnk4     vcn       snk_mid4  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk_m4    snk_mid4  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsnk_c5    isnk5     vcn       snk_mid5  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk_m5    snk_mid5  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsnk_c6    isnk6     vcn       snk_mid6  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk_m6    snk_mid6  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsnk_c7    isnk7     vcn       snk_mid7  vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnk_m7    snk_mid7  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* ------------------------------------------------------------------------------
+* Sources
+* ------------------------------------------------------------------------------
+
+xsrc_m0    src_mid0  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ as xfeed_m
+xsrc_c0    isrc0     vcp       src_mid0  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as xfeed_c
+xsrc_m1    src_mid1  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsrc_c1    isrc1     vcp       src_mid1  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrc_m2    src_mid2  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsrc_c2    isrc2     vcp       src_mid2  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrc_m3    src_mid3  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsrc_c3    isrc3     vcp       src_mid3  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Wire capacitance
+* ------------------------------------------------------------------------------
+
+cw_vcp     vcp       vss  40f   $ 200 um to every PMOS cascode and the core
+cw_vcn     vcn       vss  40f   $ 200 um along the sink row
+cw_vgnd    vgnd      vss  40f   $ 200 um along the sink row
+cw_feed    feed_mid  vss  2f    $ local strap
+cw_ref     ref_mid   vss  2f    $ local strap
+cw_snk0    snk_mid0  vss  2f    $ local strap
+cw_snk1    snk_mid1  vss  2f    $ local strap
+cw_snk2    snk_mid2  vss  2f    $ local strap
+cw_snk3    snk_mid3  vss  2f    $ local strap
+cw_snk4    snk_mid4  vss  2f    $ local strap
+cw_snk5    snk_mid5  vss  2f    $ local strap
+cw_snk6    snk_mid6  vss  2f    $ local strap
+cw_snk7    snk_mid7  vss  2f    $ local strap
+cw_src0    src_mid0  vss  2f    $ local strap
+cw_src1    src_mid1  vss  2f    $ local strap
+cw_src2    src_mid2  vss  2f    $ local strap
+cw_src3    src_mid3  vss  2f    $ local strap
+
+.ends gb_dist

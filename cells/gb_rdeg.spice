@@ -1,0 +1,32 @@
+* ------------------------------------------------------------------------------
+* gb_rdeg.spice   Degeneration resistor of the core pair
+* ------------------------------------------------------------------------------
+
+* Eight equal res_high_po units of about 7 kOhm each, ready to interdigitate.
+.subckt gb_rdeg vr vss
+
+* ------------------------------------------------------------------------------
+* Active units
+* ------------------------------------------------------------------------------
+xr1     vr  n1  vss sky130_fd_pr__res_high_po w=1.41 l=29
+xr2     n1  n2  vss sky130_fd_pr__res_high_po w=1.41 l=29
+xr3     n2  n3  vss sky130_fd_pr__res_high_po w=1.41 l=29
+xr4     n3  n4  vss sky130_fd_pr__res_high_po w=1.41 l=29
+xr5     n4  n5  vss sky130_fd_pr__res_high_po w=1.41 l=29
+xr6     n5  n6  vss sky130_fd_pr__res_high_po w=1.41 l=29
+xr7     n6  n7  vss sky130_fd_pr__res_high_po w=1.41 l=29
+xr8     n7  vss vss sky130_fd_pr__res_high_po w=1.41 l=29
+
+* ------------------------------------------------------------------------------
+* End dummies
+* ------------------------------------------------------------------------------
+xdum1   vss vss vss sky130_fd_pr__res_high_po w=1.41 l=29
+xdum2   vss vss vss sky130_fd_pr__res_high_po w=1.41 l=29
+
+* ------------------------------------------------------------------------------
+* Wire capacitance
+* ------------------------------------------------------------------------------
+cwvr    vr  vss 10f   $ 50 um of met1 to the first unit
+cwlinks n4  vss 10f   $ met1 links between interleaved units, lumped at the middle
+
+.ends gb_rdeg

@@ -1,0 +1,111 @@
+=============================
+Granite-bias design review
+=============================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was drawn, against the
+specification and the architecture only. Each finding below was worked as a
+concrete failing case at the worst corner, and the architecture carries its
+fix. Each row names the bench, test or run that keeps the case covered.
+
+2. Findings
+===========
+
+The table lists every finding with its failing case, its severity, the fix
+taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pfet_01v8 of W/L = 0.25 needs 1.35 V of Vsg for 1 uA at tt and
+       1.43 V at ss_cold, not the 0.9 V first assumed. With that value vcp
+       would sit below ground at 1.62 V and the pair would leave saturation.
+     - blocker
+     - Every stack is budgeted from kit values. The PMOS cascodes and the
+       OTA input pair are pfet_01v8_lvt, and the NMOS drains of the core sit
+       at 0.2 to 0.3 V at ss_cold.
+     - Every bench at ss_cold. The top bench prints da_v, vg_v, vgn_v and
+       vcp_v.
+   * - R2
+     - An OTA tail under a cascode on vcp is left about 0.4 V for two
+       devices and falls into triode.
+     - major
+     - The tail is a plain pfet_01v8 with its gate on vg.
+     - loop and pdrel at ss_cold.
+   * - R3
+     - An nfet follower between the sink reference's top node and vgnd puts
+       that node at 1.3 to 1.5 V, above the 1.07 V that the PMOS feeder
+       reaches at 1.62 V, so every sink runs low at ss_cold.
+     - blocker
+     - The sink reference is a low-voltage cascode whose main gate is its
+       top node (about 0.7 V). The sink level-shift branch sets vcn.
+     - top (iout_spread) and comp at ss_cold.
+   * - R4
+     - With vcp driven to vdd in power-down, nothing pulls it down at
+       release. M2 then pulls vg low with no current, a start-up that senses
+       vg stops injecting, and every output stays at zero. A supply ramp can
+       stall the same way.
+     - blocker
+     - In power-down the cascode gates go to the rail that turns them on
+       (vcp to vss, vcn to vdd). The level-shift branches draw from an nfet
+       on vgn, so the injector reaches them. The start-up senses current in
+       a cascoded copy of the core. The bypass capacitors return to the rail
+       that turns their cascodes on.
+     - pdrel and ramp at every corner, which print vcp_v and vcn_v after
+       release.
+   * - R5
+     - vg is a positive path from vgn through M2 to the OTA's inverting
+       input. With Cc = 5 pF and a 0.5 uA tail the phase margin is 46 to 55
+       degrees, and it falls as Cc grows.
+     - major
+     - The loop is budgeted with a three-node model (vgn, da, vg). The tail
+       runs at 0.25 to 0.35 uA, Cc is 2 to 3.5 pF and at least 5 pF of MIM
+       sits from vg to vdd. The design target is 65 degrees.
+     - loop at every corner (loop_pm).
+   * - R6
+     - After release, da starts near 0 V and must reach vg through Cc on the
+       OTA tail alone. At ss_cold with a 0.18 uA tail and 5.6 pF this takes
+       21 us, and the whole release about 55 us.
+     - major
+     - da is preset to vdd during power-down. The slew rate I_tail/Cc stays
+       above 0.1 V/us at ss_cold.
+     - pdrel at ss_cold (settle_pd).
+   * - R7
+     - With the sink loads fed from vdd, iq read 12.5 to 13 uA at tt against
+       the 14 uA limit.
+     - major
+     - The loads run from a separate bench supply vload. iq is the current
+       of the vdd and vdd_su pins less the four sources.
+     - top at tt (iq), and the known-answer tests of the iq arithmetic.
+   * - R8
+     - At IC = 0.03 the charge-based EKV form gives gm*R = 0.987 ln 4, above
+       the typical window of 0.965 to 0.985 ln 4.
+     - major
+     - M1 is sized for IC of about 0.05, and the typical is centred on
+       transistors by M1's W/L before the pair is laid out.
+     - gmr at tt (gm_r_typical).
+   * - R9
+     - A sink load of W = 2 um with gates at 1.1 V put the sink node at 0.36
+       to 0.44 V, at the edge of the rated range, so iout_spread would have
+       judged the load.
+     - major
+     - The load pair is W = 4 um with gates at 1.3 V, which keeps the sink
+       node at 0.5 to 0.9 V.
+     - top at every corner, which prints vsink_min_v.
+   * - R10
+     - The mismatch budget left out R and the sampling error of 30 seeds.
+       With 0.35 um resistor units the sinks reach 1.25 to 1.29%, and a seed
+       set fails one of eight sink rows 18 to 28% of the time.
+     - minor
+     - res_high_po units are at least 1.41 um wide (0.15%), and the root sum
+       of the budget is kept under 1.24%.
+     - The twelve mismatch rows at tt, 30 seeds each.
