@@ -4,15 +4,16 @@
 CONFIG  := signoff/granite_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
-BENCHES := top gmr comp loop ramp pdrel line noise
+SAMPLES ?= 0
+BENCHES := top gmr comp loop ramp pdrel line noise wells
 PYTHON  ?= python3
 
 .PHONY: sim check test pending $(BENCHES)
 
 # twelve currents and gm*R at the typical corner
 sim:
-	signoff sim $(CONFIG) top --corner tt
-	signoff sim $(CONFIG) gmr --corner tt
+	signoff sim $(CONFIG) top --corner tt --samples 0
+	signoff sim $(CONFIG) gmr --corner tt --samples 0
 
 # whole sign-off of every configuration, then the tests
 check:
@@ -31,4 +32,4 @@ pending:
 
 # one bench at one corner while designing, e.g. make loop CORNER=ss_cold
 $(BENCHES):
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)

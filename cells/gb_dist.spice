@@ -14,9 +14,9 @@ xinv_p     pdb       pd        vdd       vdd       sky130_fd_pr__pfet_01v8      
 xinv_n     pdb       pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gates to their on rails, vgnd off
-xoff_vcp   vcp       pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long L keeps leakage off vcp
+xoff_vcp   vcp       pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_vcn   vcn       pdb       vdd       vdd       sky130_fd_pr__pfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_vgnd  vgnd      pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long L keeps leakage off vgnd
+xoff_vgnd  vgnd      pd        vss       vss       sky130_fd_pr__nfet_01v8      w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Source level shift (vcp)

@@ -74,9 +74,18 @@ specification.
 | line_sensitivity (stretch) | at most 1%/V | 0.72%/V | ff_hot | line | schematic | met |
 | output_noise (stretch) | at most 0.5% | 0.097% | ss_cold | noise | schematic, estimate from .noise | met |
 
-The binding rows still hold on the schematic only. The rows on extracted
-layout and the model's agreement stay open in signoff/pending, which CI
-prints.
+The binding rows hold on the schematic only, since no block is drawn yet. The
+model's agreement, the layouts and the datasheet stay open in
+signoff/pending, which CI prints. The two planted circuit faults are caught:
+M2's body on vss moves gm_r_typical to 1.067, and an injector held off leaves
+pdrel unsettled after 150 us.
+
+M2's p-well and deep n-well junctions are carried in gb_core as their
+capacitance (264 fF and 144 fF at tt), because the kit's pw2dn and ps2dn
+cards put about 1e-12 ohm in series with the junction and ngspice then
+cannot solve the vr node. The wells bench (`make wells`) holds the kit
+diodes alone at the planned size. It has no row, so `signoff run` notes it
+as not run. This item stays open in signoff/pending.
 
 ## 4 Use
 
@@ -89,7 +98,7 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 |---|---|
 | `make sim` | the top bench at tt (the twelve currents) and the gmr bench at tt (gm·R) |
 | `make check` | `signoff run` on every configuration in signoff/, then the tests |
-| `make BENCH CORNER=ss_cold` | one bench at one corner while designing (top, gmr, comp, loop, ramp, pdrel, line, noise) |
+| `make BENCH CORNER=ss_cold` | one bench at one corner while designing (top, gmr, comp, loop, ramp, pdrel, line, noise, wells) |
 
 `make check` is the test command, and CI runs it through `.ci/run`.
 
@@ -100,5 +109,5 @@ command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | cells/ | one SPICE subcircuit per block, and the top netlist |
 | benches/ | ngspice testbenches, their loads and fixture, and measure.py, which reduces their data to figures |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest of measure.py, with its inputs in tests/cases/ |
+| tests/ | pytest of measure.py and of the cell netlists, with their inputs and the planted fault patches in tests/cases/ |
 | doc/ | the design review and the design failure notes |
