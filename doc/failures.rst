@@ -142,3 +142,22 @@ source now carries ac 1.
 
 A meas at exactly the stop time reported "out of interval". The settling
 benches read vcp and vcn 1 us before the end of the run.
+
+4.5 Netlist parameters unseen by the control section
+----------------------------------------------------
+
+The settling benches first computed their stop and event times in .control
+from tramp and trelease, but a .param value cannot be read there, and the
+run stopped. The transient is now a .tran card with parameter expressions,
+and two bench sources (mark_event, mark_stop) carry the times into the
+control section as node voltages.
+
+4.6 Replica servo for gm*R
+--------------------------
+
+A high-gain source that forced the replica's drain to 0.9 V oscillated or
+stalled the run. The drain is now held by a plain 0.9 V source, and an
+integrator (a current-controlled current source into a 1 F capacitor) moves
+the replica's gate until no current enters that source, so the replica
+carries exactly the isrc0 current at DC and is left open at the 1 kHz of the
+gm measurement. A test keeps the replica's size equal to the M1 unit.
