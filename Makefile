@@ -5,18 +5,28 @@ CONFIG  := signoff/granite_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SAMPLES ?= 0
-BENCHES := top gmr comp loop ramp pdrel line noise wells
+BENCHES := top gmr comp loop ramp pdrel pulse line noise wells
+LEAVES  := gb_rdeg gb_core gb_ota gb_startup
 PYTHON  ?= python3
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim check test pending $(BENCHES)
+.PHONY: sim check test pending layout $(BENCHES)
 
 # twelve currents and gm*R at the typical corner
 sim:
 	signoff sim $(CONFIG) top --corner tt --samples 0
 	signoff sim $(CONFIG) gmr --corner tt --samples 0
 
+# drawn leaves, built from their scripts into build/layout
+layout: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout && rm -f $@
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
+
 # whole sign-off of every configuration, then the tests
-check:
+check: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

@@ -8,8 +8,10 @@ rsupply supply vdd 10
 vvdd_meter vdd vdd_pin 0
 vsu_meter  vdd vdd_su 0
 
-* pd through 1 kohm, 1 ns edge
-vpd   pd_drive 0 pwl(0 {pdhigh} {trelease} {pdhigh} {trelease+1n} 0)
+* pd through 1 kohm, 1 ns edges: held at pdhigh until trelease, then one
+* pulse of pulse_width at tpulse
+vpd   pd_drive 0 pwl(0 {pdhigh} {trelease} {pdhigh} {trelease+1n} 0
++ {tpulse} 0 {tpulse+1n} {vdd} {tpulse+pulse_width} {vdd} {tpulse+pulse_width+1n} 0)
 rpd   pd_drive pd 1k
 
 * comparator tails from their own supply

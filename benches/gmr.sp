@@ -38,7 +38,7 @@ vhold drep 0 0.9
 fservo 0 servo vhold 1
 cservo servo 0 1
 vac   gate servo dc 0 ac 1
-xrep  drep gate 0 0 sky130_fd_pr__nfet_01v8 w=88 l=2 nf=4 ad=12.76 as=19.14 pd=89.16 ps=133.7
+xrep  drep gate 0 0 sky130_fd_pr__nfet_01v8 w=176 l=1 nf=8 ad=25.52 as=31.9 pd=90.32 ps=112.9
 .nodeset v(servo)=0.5
 
 * ------------------------------------------------------------------------------

@@ -5,7 +5,7 @@
 .include ../cells/granite_bias.spice
 .include loads.spice
 
-.param tstart=1u tramp=10u pdhigh=0 trelease=2u
+.param tstart=1u tramp=10u pdhigh=0 trelease=2u tpulse=1 pulse_width=1u
 .include fixture.spice
 
 .control

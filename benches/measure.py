@@ -16,6 +16,7 @@ import sys
 import numpy as np
 
 SINKS = [f"isnk{index}" for index in range(8)]
+RAIL_NODES = ["da", "vg", "vgn", "vcp", "vcn", "vr", "kick"]
 SOURCES = [f"isrc{index}" for index in range(4)]
 OUTPUTS = SINKS + SOURCES
 
@@ -164,6 +165,29 @@ def settle_time(time, currents, event, band=0.02, final_span=10e-6):
 
 
 # ------------------------------------------------------------------------------
+# Excursion beyond the rails
+# ------------------------------------------------------------------------------
+def rail_excursion(supply, nodes):
+    """Worst excursion of any node above the supply or below vss, in volts.
+
+    supply is the vdd waveform and nodes maps names to waveforms on the same
+    time axis, all against vss. Returns (volts, node, side); a run that stays
+    inside both rails gives 0 with node None.
+    """
+    supply = np.asarray(supply)
+    worst, where, side = 0.0, None, None
+    for name, voltage in nodes.items():
+        voltage = np.asarray(voltage)
+        above = np.max(voltage - supply)
+        below = np.max(-voltage)
+        if above > worst:
+            worst, where, side = above, name, "above vdd"
+        if below > worst:
+            worst, where, side = below, name, "below vss"
+    return worst, where, side
+
+
+# ------------------------------------------------------------------------------
 # Loop gain by double injection
 # ------------------------------------------------------------------------------
 def loop_gain(tv, ti):
@@ -225,6 +249,12 @@ def run_settle(arguments):
     startup = columns["ivdd_su"][tail].mean()
     print(f"settle_us = {seconds * 1e6:.4g}")
     print(f"startup_na = {startup * 1e9:.4g}")
+    if arguments.rails:
+        rails = read_columns(arguments.rails, ["time", "supply"] + RAIL_NODES)
+        volts, node, side = rail_excursion(rails["supply"], {name: rails[name] for name in RAIL_NODES})
+        if node:
+            print(f"worst excursion: {node} {volts * 1e3:.4g} mV {side}")
+        print(f"rail_excursion_mv = {volts * 1e3:.4g}")
 
 
 def run_line(arguments):
@@ -251,6 +281,7 @@ def main(argv=None):
     when = settle.add_mutually_exclusive_group(required=True)
     when.add_argument("--event", type=float, help="event time in seconds")
     when.add_argument("--event-file", help="file with a line 'event SECONDS'")
+    settle.add_argument("--rails", help="wrdata file of the supply and the inner nodes")
     settle.set_defaults(action=run_settle)
     line = commands.add_parser("line", help="output change over the supply range")
     line.add_argument("file")

@@ -24,7 +24,7 @@ xoff_vgnd  vgnd      pd        vss       vss       sky130_fd_pr__nfet_01v8      
 
 xshift_on  shift_top pd        vdd       vdd       sky130_fd_pr__pfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drops 2.5 mV at 0.5 uA
 xshift_p   vcp       vcp       shift_top vdd       sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Vsg 1.13 V at 0.5 uA, main keeps 0.45 V
-xshift_pi  vcp       vgn       vss       vss       sky130_fd_pr__nfet_01v8      w=44 l=2 nf=2 ad=6.38 as=12.76 pd=46.58 ps=93.16   $ half an M1 unit, 0.5 uA
+xshift_pi  vcp       vgn       vss       vss       sky130_fd_pr__nfet_01v8      w=88 l=1 nf=4 ad=12.76 as=15.95 pd=45.16 ps=67.74   $ half an M1 unit, 0.5 uA
 xbypass_p  vcp       vss                           sky130_fd_pr__cap_mim_m3_1   w=30 l=30   $ 1.8 pF, several times its gate load
 
 * ------------------------------------------------------------------------------
@@ -43,7 +43,7 @@ xbypass_n  vcn       vdd                           sky130_fd_pr__cap_mim_m3_1   
 * Sink feeder and reference
 * ------------------------------------------------------------------------------
 
-xfeed_m    feed_mid  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ main unit, one to one with the core
+xfeed_m    feed_mid  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16   $ main unit, one to one with the core
 xfeed_c    vgnd      vcp       feed_mid  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt W/L 2, Vsg 0.58 V at 1 uA
 xref_c     vgnd      vcn       ref_mid   vss       sky130_fd_pr__nfet_01v8      w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ W/L 4, Vdsat under 0.1 V
 xref_m     ref_mid   vgnd      vss       vss       sky130_fd_pr__nfet_01v8      w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 120 um2, Vov 0.17 V, 0.35% per device
@@ -73,13 +73,13 @@ xsnk_m7    snk_mid7  vgnd      vss       vss       sky130_fd_pr__nfet_01v8      
 * Sources
 * ------------------------------------------------------------------------------
 
-xsrc_m0    src_mid0  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ as xfeed_m
+xsrc_m0    src_mid0  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16   $ as xfeed_m
 xsrc_c0    isrc0     vcp       src_mid0  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as xfeed_c
-xsrc_m1    src_mid1  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsrc_m1    src_mid1  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xsrc_c1    isrc1     vcp       src_mid1  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc_m2    src_mid2  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsrc_m2    src_mid2  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xsrc_c2    isrc2     vcp       src_mid2  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrc_m3    src_mid3  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsrc_m3    src_mid3  vg        vdd       vdd       sky130_fd_pr__pfet_01v8      w=5 l=16 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 xsrc_c3    isrc3     vcp       src_mid3  vdd       sky130_fd_pr__pfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------

@@ -8,24 +8,18 @@
 * Tail and input pair
 * ------------------------------------------------------------------------------
 xtail   tail vg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 0.3 of the main unit
-xinp    mir  inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=8   l=1  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion at 0.15 uA
-xinn    out  inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=8   l=1  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ weak inversion at 0.15 uA
+xinp    mir  inp  tail tail sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ weak inversion at 0.15 uA, AABBBBAA
+xinn    out  inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * ------------------------------------------------------------------------------
 * Mirror load
 * ------------------------------------------------------------------------------
-xloadd  mir  mir  vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ Vgs near vgn, low systematic offset
-xloado  out  mir  vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=2  ad=2.9   as=2.9   pd=20.58 ps=20.58  $ Vgs near vgn, low systematic offset
+xloadd  mir  mir  vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=2  nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ Vgs near vgn, low systematic offset
+xloado  out  mir  vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=2  nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * ------------------------------------------------------------------------------
 * Power-down
 * ------------------------------------------------------------------------------
-xpdout  out  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=1   l=0.5 ad=0.29 as=0.29  pd=2.58  ps=2.58
-
-* ------------------------------------------------------------------------------
-* Wire capacitance
-* ------------------------------------------------------------------------------
-cwtail  tail vss  5f   $ tail to pair sources and n-well
-cwmir   mir  vss  5f   $ mirror gates
+xpdout  out  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5 l=20  ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 .ends gb_ota

@@ -23,10 +23,4 @@ xr8     n7  vss vss sky130_fd_pr__res_high_po w=1.41 l=29
 xdum1   vss vss vss sky130_fd_pr__res_high_po w=1.41 l=29
 xdum2   vss vss vss sky130_fd_pr__res_high_po w=1.41 l=29
 
-* ------------------------------------------------------------------------------
-* Wire capacitance
-* ------------------------------------------------------------------------------
-cwvr    vr  vss 10f   $ 50 um of met1 to the first unit
-cwlinks n4  vss 10f   $ met1 links between interleaved units, lumped at the middle
-
 .ends gb_rdeg

@@ -2,7 +2,7 @@
 * gb_startup.spice   Start-up injector of the bias core
 * ------------------------------------------------------------------------------
 
-.subckt gb_startup vdd_su vss pd vg vcp vgn
+.subckt gb_startup vdd_su vss pd vg vcp vgn vr
 
 * ------------------------------------------------------------------------------
 * Current sense
@@ -35,11 +35,7 @@ xpull6   pull5  vg   vss    vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0
 * pull-down's gate charge. The drain junction of xpull1 clamps it.
 xblock   feed   pd   vdd_su vdd_su sky130_fd_pr__pfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ switch, off in power-down
 xinject  vgn    kick feed   vdd_su sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 2.7 uA at ss_cold, small gate on kick
-
-* ------------------------------------------------------------------------------
-* Wire capacitance
-* ------------------------------------------------------------------------------
-cwkick   kick   vss  5f   $ 25 um of met1, sense to pull-down and injector gate
-cwfeed   feed   vss  2f   $ 10 um of met1, switch to injector
+xpdkick  kick   pd   vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ arms the injector in power-down
+xclamp   kick   vgn  vr     vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamp
 
 .ends gb_startup

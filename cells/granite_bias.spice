@@ -7,7 +7,7 @@
 xcore    vdd vss pd vgn da vg vcp vr gb_core
 xrdeg    vr vss gb_rdeg
 xota     vdd vss pd da vg vgn vg gb_ota
-xstartup vdd_su vss pd vg vcp vgn gb_startup
+xstartup vdd_su vss pd vg vcp vgn vr gb_startup
 xdist    vdd vss pd vg vgn vcp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
 +        isrc0 isrc1 isrc2 isrc3 gb_dist
 
@@ -16,4 +16,11 @@ cvg  vg  vss 30f   $ 150 um of met2 from core to OTA, start-up and distribution
 cvgn vgn vss 20f   $ 100 um of met2 from OTA to core, start-up and distribution
 cvcp vcp vss 20f   $ 100 um of met2 from distribution to core and start-up
 cda  da  vss 5f    $ 25 um from core to OTA
+
+* Isolated well junctions of the core pair as their capacitance. The kit's
+* pw2dn and ps2dn cards divide rs = 9e-10 by the area in square microns, and
+* that 1e-12 ohm resistor breaks the operating point and the transient on vr.
+* The wells bench holds the kit junctions alone at this size.
+cjpw vr  vdd 264f  $ M2 p-wells to deep n-well, pw2dn at 960 um2
+cjdnw vss vdd 144f $ deep n-well to substrate, ps2dn at 1380 um2
 .ends

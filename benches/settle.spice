@@ -1,0 +1,62 @@
+* ------------------------------------------------------------------------------
+* settle.spice   Transient and data of the settling benches
+* ------------------------------------------------------------------------------
+
+* Gear integration, because the trapezoidal rule rings on the small vdd_su
+* current and leaves its average a few nA off.
+.options method=gear
+
+* event and stop times for the control section
+vmark_event mark_event 0 {tevent}
+vmark_stop  mark_stop  0 {tstop}
+.tran {tstop/4000} {tstop} 0 {tstop/2000}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save mark_event mark_stop vdd vvdd_meter#branch vsu_meter#branch
++ xdut.da xdut.vg xdut.vgn xdut.vcp xdut.vr xdut.xdist.vcn xdut.xstartup.kick
++ v.xl_isnk0.vmeter#branch v.xl_isnk1.vmeter#branch v.xl_isnk2.vmeter#branch
++ v.xl_isnk3.vmeter#branch v.xl_isnk4.vmeter#branch v.xl_isnk5.vmeter#branch
++ v.xl_isnk6.vmeter#branch v.xl_isnk7.vmeter#branch v.xl_isrc0.vmeter#branch
++ v.xl_isrc1.vmeter#branch v.xl_isrc2.vmeter#branch v.xl_isrc3.vmeter#branch
+run
+let tevent = v(mark_event)[0]
+let tstop = v(mark_stop)[0]
+let tread = tstop - 1e-6
+
+* output currents and start-up current
+let isnk0 = i(v.xl_isnk0.vmeter)
+let isnk1 = i(v.xl_isnk1.vmeter)
+let isnk2 = i(v.xl_isnk2.vmeter)
+let isnk3 = i(v.xl_isnk3.vmeter)
+let isnk4 = i(v.xl_isnk4.vmeter)
+let isnk5 = i(v.xl_isnk5.vmeter)
+let isnk6 = i(v.xl_isnk6.vmeter)
+let isnk7 = i(v.xl_isnk7.vmeter)
+let isrc0 = i(v.xl_isrc0.vmeter)
+let isrc1 = i(v.xl_isrc1.vmeter)
+let isrc2 = i(v.xl_isrc2.vmeter)
+let isrc3 = i(v.xl_isrc3.vmeter)
+let ivdd_su = i(vsu_meter)
+wrdata settle.txt isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 ivdd_su
+echo "event $&tevent" > event.txt
+
+* inner nodes against the rails
+let supply = v(vdd)
+let da = v(xdut.da)
+let vg = v(xdut.vg)
+let vgn = v(xdut.vgn)
+let vcp = v(xdut.vcp)
+let vcn = v(xdut.xdist.vcn)
+let vr = v(xdut.vr)
+let kick = v(xdut.xstartup.kick)
+wrdata rails.txt supply da vg vgn vcp vcn vr kick
+
+* cascode gates at the end
+meas tran vcp_v find v(xdut.vcp) at=$&tread >> meas.log
+meas tran vcn_v find v(xdut.xdist.vcn) at=$&tread >> meas.log
+echo "vcp_v = $&vcp_v"
+echo "vcn_v = $&vcn_v"
+.endc
