@@ -10,7 +10,7 @@ LEAVES  := gb_rdeg gb_core gb_ota gb_startup
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim check test pending layout $(BENCHES)
+.PHONY: sim check test pending layout crossings mismatch-long $(BENCHES)
 
 # twelve currents and gm*R at the typical corner
 sim:
@@ -39,6 +39,17 @@ test:
 
 pending:
 	@cat signoff/pending
+
+# shortest bench of each block at the crossing corners, outside CI
+CROSSINGS := ss_cold_rlow,ff_hot_low,ff_hot_rhigh,sf_cold_low,fs_hot_low,ss_hot_low
+crossings:
+	signoff sim benches/crossings.toml top gmr comp loop pdrel --corner $(CROSSINGS) \
+		--samples 0 --out build/crossings
+
+# 300 mismatch samples of the top bench at tt, outside CI
+mismatch-long:
+	signoff sim $(CONFIG) top --corner tt --samples 300 --out build/mismatch
+	$(PYTHON) benches/measure.py spread build/mismatch/spec/top/tt_sample_*/post.log
 
 # one bench at one corner while designing, e.g. make loop CORNER=ss_cold
 $(BENCHES):

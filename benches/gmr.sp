@@ -30,16 +30,20 @@ xl_isrc3 isrc3 source_load
 * Replica on isrc0
 * ------------------------------------------------------------------------------
 * The replica must have the M1 unit's size in gb_core. Its drain is held at
-* 0.9 V, and an integrator (F into a 1 F capacitor) moves its gate until it
-* carries exactly the isrc0 current, so at DC no current enters vhold.
+* 0.9 V, and a servo of 1 V/uA moves its gate until it carries the isrc0
+* current to within 0.1%. The 1 Gohm and 1 F filter opens the servo at the
+* 1 kHz of the gm measurement but leaves a plain DC solution for the operating
+* point, which an integrator alone did not give at every corner.
 cwire isrc0 0 2p
 vmsrc isrc0 drep 0
 vhold drep 0 0.9
-fservo 0 servo vhold 1
+hservo servo_set bias vhold 1e9
+vbias  bias 0 0.45
+rservo servo_set servo 1g
 cservo servo 0 1
 vac   gate servo dc 0 ac 1
 xrep  drep gate 0 0 sky130_fd_pr__nfet_01v8 w=176 l=1 nf=8 ad=25.52 as=31.9 pd=90.32 ps=112.9
-.nodeset v(servo)=0.5
+.nodeset v(servo)=0.45
 
 * ------------------------------------------------------------------------------
 * R on a second resistor at 1 uA
@@ -51,12 +55,19 @@ xr2 rtop 0 gb_rdeg
 set num_threads=1
 op
 let irep = i(vmsrc)
+let iservo = i(vhold)
 let vgate = v(servo)
 let resistance = v(rtop) / 1e-6
-echo "replica current: $&irep A, gate $&vgate V"
+echo "replica current: $&irep A, gate $&vgate V, left in the drain source $&iservo A"
 echo "R: $&resistance ohm"
 if irep < 0.5e-6
   echo "dead operating point: no gm*R figure"
+  quit 1
+end
+
+* The servo must have settled, or the replica does not carry isrc0.
+if abs(iservo) > 1e-3 * irep
+  echo "servo not settled: no gm*R figure"
   quit 1
 end
 set resistance_text = "$&resistance"

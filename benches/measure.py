@@ -14,6 +14,7 @@ import os
 import sys
 
 import numpy as np
+from scipy import stats
 
 SINKS = [f"isnk{index}" for index in range(8)]
 RAIL_NODES = ["da", "vg", "vgn", "vcp", "vcn", "vr", "kick"]
@@ -51,6 +52,26 @@ def read_values(path):
                 raise MeasureError(f"{path}:{number}: {name} given twice")
             values[name] = value
     return values
+
+
+def read_figures(path):
+    """Read the `name = number` lines that a bench or script printed."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if " = " not in line:
+                continue
+            name, _, text = line.strip().partition(" = ")
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {text}")
+            figures[name] = value
+    return figures
 
 
 def read_columns(path, names):
@@ -225,6 +246,41 @@ def phase_margin(frequency, gain):
 
 
 # ------------------------------------------------------------------------------
+# Mismatch spread over many samples
+# ------------------------------------------------------------------------------
+def spread_interval(values, confidence=0.95):
+    """Sigma over mean of one output, with its two-sided confidence interval.
+
+    The interval is the chi-square one for a normal sigma; the mean of many
+    samples is taken as exact.
+    """
+    values = np.asarray(values, dtype=float)
+    count = values.size
+    if count < 3:
+        raise MeasureError(f"{count} samples are too few for a spread")
+    mean = values.mean()
+    if mean <= 0:
+        raise MeasureError(f"mean {mean:g} is not positive")
+    ratio = values.std(ddof=1) / mean
+    tail = (1 - confidence) / 2
+    low = ratio * math.sqrt((count - 1) / stats.chi2.ppf(1 - tail, count - 1))
+    high = ratio * math.sqrt((count - 1) / stats.chi2.ppf(tail, count - 1))
+    return ratio, low, high
+
+
+def run_spread(arguments):
+    samples = [read_figures(path) for path in arguments.files]
+    print(f"samples: {len(samples)}")
+    for output in OUTPUTS:
+        name = f"{output}_ua"
+        missing = [path for path, values in zip(arguments.files, samples) if name not in values]
+        if missing:
+            raise MeasureError(f"{missing[0]}: no {name}")
+        ratio, low, high = spread_interval([values[name] for values in samples])
+        print(f"{output}: sigma/mean {ratio * 100:.3f}%, 95% interval {low * 100:.3f} to {high * 100:.3f}%")
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def run_currents(arguments):
@@ -289,6 +345,9 @@ def main(argv=None):
     loop = commands.add_parser("loop", help="phase margin by double injection")
     loop.add_argument("file")
     loop.set_defaults(action=run_loop)
+    spread = commands.add_parser("spread", help="sigma over mean of the outputs over samples")
+    spread.add_argument("files", nargs="+", help="figure files of the top bench, one a sample")
+    spread.set_defaults(action=run_spread)
     arguments = parser.parse_args(argv)
     try:
         arguments.action(arguments)

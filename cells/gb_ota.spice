@@ -14,8 +14,8 @@ xinn    out  inn  tail tail sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=4 ad=1.16 
 * ------------------------------------------------------------------------------
 * Mirror load
 * ------------------------------------------------------------------------------
-xloadd  mir  mir  vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=2  nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ Vgs near vgn, low systematic offset
-xloado  out  mir  vss  vss  sky130_fd_pr__nfet_01v8     w=10  l=2  nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
+xloadd  mir  mir  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=2  nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74  $ lvt, keeps the input devices out of triode with da near vss
+xloado  out  mir  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=2  nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * ------------------------------------------------------------------------------
 * Power-down

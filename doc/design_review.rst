@@ -10,6 +10,10 @@ specification and the architecture only. Each finding below was worked as a
 concrete failing case at the worst corner, and the architecture carries its
 fix. Each row names the bench, test or run that keeps the case covered.
 
+The first circuit and the layout plan were reviewed a second time, on the
+schematic at the three corners, at six crossing corners and under power-down
+stress. Those findings are rows R11 to R18 in section 3.
+
 2. Findings
 ===========
 
@@ -109,3 +113,86 @@ taken and the run that covers it.
      - res_high_po units are at least 1.41 um wide (0.15%), and the root sum
        of the budget is kept under 1.24%.
      - The twelve mismatch rows at tt, 30 seeds each.
+
+3. Findings on the first circuit and the layout plan
+=====================================================
+
+The table lists the findings of the second review with the fix taken and
+the row, check or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At pd release da rose 0.33 to 0.50 V above vdd for a few
+       microseconds at every corner, because Cc carried the jump of vgn into
+       a da that power-down had preset to vdd. The cascode drain junction on
+       da was forward-biased.
+     - major
+     - da is preset to vss in power-down, so the jump of vgn lifts da
+       towards its operating level and not above the supply.
+     - rail_excursion_ramp, rail_excursion_pd and rail_excursion_pulse at
+       every corner (ramp, pdrel and pulse benches).
+   * - R12
+     - During start-up at ss_cold kick fell to about -0.5 V through the
+       channel charge of the pull-down stack as vg fell, and forward-biased
+       the drain junction of the stack's top device.
+     - minor
+     - A clamp nfet (0.5/20) from kick to vr with its gate on vgn. It
+       conducts only while kick is below vr during start-up. In operation its
+       gate drive is that of M2, so it carries about 1/30000 of M2's current.
+     - The same three rows. kick stays within 30 mV of the rails.
+   * - R13
+     - gb_core held two ideal capacitors standing in for the well
+       junctions, and LVS refuses ideal elements in a drawn cell.
+     - blocker for layout
+     - The stand-ins sit in the top netlist granite_bias.
+     - LVS of gb_core (signoff run of its own configuration).
+   * - R14
+     - Power-down might turn both level-shift devices hard on. The series
+       switches cut both paths, but no bench showed the power-down current.
+     - minor
+     - None needed in the circuit.
+     - pd_current at every corner (pdrel bench, transient with pd high).
+   * - R15
+     - A short pd pulse might leave the injector disarmed. The pdrel bench
+       starts in power-down and could not show it.
+     - minor
+     - A reset nfet on pd pulls kick to vss, so the injector is armed
+       whenever pd is high. The first pulse run also showed kick 0.5 to
+       0.76 V above vdd and vr 0.26 to 0.33 V below vss as pd was asserted.
+       The vgn pull-downs of gb_core and gb_ota are now 0.5/20, so vgn falls
+       over about a microsecond.
+     - settle_pulse, startup_current_pulse and rail_excursion_pulse at
+       every corner (pulse bench, 1 us pd pulse from the running state).
+   * - R16
+     - The kit's MIM generator draws at most 30 um a side, so Cc (31.5 um)
+       and the vg capacitor (50 um) would have been drawn small and failed
+       LVS.
+     - blocker for layout
+     - Cc is two 22.3 um units and the vg capacitor four 25 um units, in
+       the schematic and in the layout.
+     - LVS of gb_core.
+   * - R17
+     - An ABBA pair of two fingers a device ends on a drain, so its end
+       dummies could not be dropped by LVS.
+     - major for layout
+     - The OTA pair and its load use the order AABBBBAA, with the dummies
+       on the shared source.
+     - LVS of gb_ota.
+   * - R18
+     - The models bin on the finger width, and two 2.5 um fingers carry
+       12% more than one 5 um finger. Splitting only the core mains would
+       have shifted every output copy and gm*R without the schematic showing
+       it.
+     - major
+     - The core mains, the four sources and the sink feeder are all two
+       2.5 um fingers in the schematic and in the layout. The sink mains
+       keep one 6 um finger each, like the sink reference.
+     - gmr and top at every corner on the extracted leaves.

@@ -161,3 +161,80 @@ integrator (a current-controlled current source into a 1 F capacitor) moves
 the replica's gate until no current enters that source, so the replica
 carries exactly the isrc0 current at DC and is left open at the 1 kHz of the
 gm measurement. A test keeps the replica's size equal to the M1 unit.
+
+5. Start-up stress and corners
+==============================
+
+5.1 da lifted above the supply at pd release
+--------------------------------------------
+
+da was preset to vdd in power-down. At release the injector lifts vgn by
+about 0.56 V within half a microsecond, and Cc carried that jump into da,
+which reached 2.08 V on a 1.62 V supply at ss_cold (pdrel, schematic). da is
+now preset to vss by an nfet on pd, so the same jump lifts da towards its
+operating level. The worst excursion of da is now a few millivolts below
+vss.
+
+5.2 kick clamp on vss latched the injector on
+---------------------------------------------
+
+A first clamp for kick was an nfet from kick to vss with its gate on vgn.
+When the injector lifted vgn, the clamp pulled kick down and held the
+injector on, so the circuit settled with 4.1 uA flowing from vdd_su and vcp
+at 18 mV (ramp and pdrel at tt and ss_cold). The clamp's source is now vr.
+Its gate drive is then M2's, and M2's degeneration keeps it below the sense
+current at any core current.
+
+5.3 Fast power-down edges drove kick and vr beyond the rails
+------------------------------------------------------------
+
+The first run of the 1 us pd pulse from the running state showed kick 0.50
+to 0.76 V above vdd and vr 0.26 to 0.33 V below vss as pd was asserted. vg
+jumped to vdd through a short switch and the pull-down stack's channel
+charge lifted the floating kick, while vgn fell within nanoseconds and M2's
+gate capacitance pulled vr down against R. A reset nfet on pd now holds kick
+at vss, and the vgn pull-downs in gb_core and gb_ota are 0.5/20 devices, so
+vgn falls over about a microsecond. The worst excursion over the pulse is
+now 186 mV (vr at ff_hot).
+
+5.4 Trapezoidal ringing on the start-up current
+-----------------------------------------------
+
+The vdd_su current rang by about 35 nA from one time point to the next with
+the trapezoidal rule, and its 10 us average read -1.1 nA at ss_cold on the
+pulse bench. The settling benches now integrate with Gear, which reads
+0.10 nA there.
+
+5.5 gm*R below the centre of its window
+---------------------------------------
+
+With M1 at W/L = 88/2 the typical gm*R was 1.344, 0.6% below the centre
+(1.352) of the typical window. Doubling W moved it by 0.0003, so the
+inversion level was not the lever. Halving L raised it by about 0.008 on the
+replica at 0.9 V of drain voltage. The M1 unit is now 176/1 in eight 22 um
+fingers, which keeps 176 um2 of gate for matching and reads gm*R = 1.353 at
+tt (gmr, schematic).
+
+5.6 OTA input below its common-mode range after release (fs, 85 C, 1.62 V)
+--------------------------------------------------------------------------
+
+At the fs_hot_low crossing, pd release settled in 44.7 us against the 50 us
+limit. The injector's overshoot of vgn let M1 pull da to about 20 mV, where
+the OTA's tail node sat only 3 mV above the mirror node of its nfet_01v8
+load. The input device on da then had no drain voltage, the OTA lost control
+of vgn, and the loop crept back over 35 us. The load is now nfet_01v8_lvt
+(same W, L and fingers), whose lower gate voltage leaves the input device
+its drain voltage with da near vss. The same crossing now settles in 9.9 us,
+and the phase margin stays at 74 to 76 degrees.
+
+5.7 Integrator servo of the gm*R replica
+----------------------------------------
+
+The replica's gate was moved by a current-controlled current source into a
+1 F capacitor. With the lvt load, the operating point at sf_cold_low ended
+with the replica gate at 0 V and 165 nA left in the drain source, and the
+bench still printed a figure. At tt it read 0.3% above the value of a
+solved operating point. The servo is now a finite gain of 1 V/uA behind a
+1 Gohm and 1 F filter, which leaves a plain DC solution and opens the loop
+at 1 kHz, and the bench refuses a figure when more than 0.1% of the current
+is left in the drain source.

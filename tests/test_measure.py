@@ -249,6 +249,116 @@ def test_settle_command_without_event_line_fails(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
+# Excursion beyond the rails
+# ------------------------------------------------------------------------------
+def rails(**changes):
+    supply = np.full(50, 1.8)
+    nodes = {name: np.full(50, 0.5) for name in measure.RAIL_NODES}
+    nodes.update(changes)
+    return supply, nodes
+
+
+def test_nodes_inside_the_rails_give_zero():
+    supply, nodes = rails()
+    assert measure.rail_excursion(supply, nodes) == (0.0, None, None)
+
+
+def test_excursion_above_the_supply_at_that_instant():
+    supply = np.linspace(0, 1.8, 50)
+    nodes = {name: np.zeros(50) for name in measure.RAIL_NODES}
+    nodes["da"] = supply + np.where(supply > 1.0, 0.2, 0.0)
+    volts, node, side = measure.rail_excursion(supply, nodes)
+    assert volts == pytest.approx(0.2)
+    assert (node, side) == ("da", "above vdd")
+
+
+@pytest.mark.parametrize("order", [("kick", "vr"), ("vr", "kick")])
+def test_worst_of_either_side_and_either_node(order):
+    below, above = order
+    supply, nodes = rails(**{below: np.full(50, -0.35), above: np.full(50, 2.0)})
+    volts, node, side = measure.rail_excursion(supply, nodes)
+    assert volts == pytest.approx(0.35)
+    assert (node, side) == (below, "below vss")
+
+
+def test_settle_command_prints_the_excursion(tmp_path, capsys):
+    write_settle_file(tmp_path / "settle.txt", [2e-6] * 12)
+    (tmp_path / "event.txt").write_text(f"event {EVENT}\n")
+    columns = [TIME, np.full_like(TIME, 1.8)] + [np.full_like(TIME, 0.4) for _ in measure.RAIL_NODES]
+    columns[2 + measure.RAIL_NODES.index("kick")] = np.where(TIME > EVENT, -0.12, 0.0)
+    np.savetxt(tmp_path / "rails.txt", np.array(columns).T[::10], fmt="%.9e",
+               header=" time supply " + " ".join(measure.RAIL_NODES), comments="")
+    arguments = ["settle", str(tmp_path / "settle.txt"), "--event-file", str(tmp_path / "event.txt"),
+                 "--rails", str(tmp_path / "rails.txt")]
+    assert measure.main(arguments) == 0
+    assert "rail_excursion_mv = 120\n" in capsys.readouterr().out
+
+
+def test_rails_file_without_a_node_fails(tmp_path, capsys):
+    write_settle_file(tmp_path / "settle.txt", [2e-6] * 12)
+    (tmp_path / "event.txt").write_text(f"event {EVENT}\n")
+    np.savetxt(tmp_path / "rails.txt", np.ones((20, 3)), header=" time supply da", comments="")
+    arguments = ["settle", str(tmp_path / "settle.txt"), "--event-file", str(tmp_path / "event.txt"),
+                 "--rails", str(tmp_path / "rails.txt")]
+    assert measure.main(arguments) == 1
+    assert "rail_excursion_mv" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Mismatch spread
+# ------------------------------------------------------------------------------
+def test_spread_of_known_samples():
+    values = [0.98, 1.0, 1.02]
+    ratio, low, high = measure.spread_interval(values)
+    assert ratio == pytest.approx(0.02)
+    assert low < ratio < high
+
+
+def test_spread_interval_narrows_with_samples():
+    generator = np.random.default_rng(7)
+    few = 1.0 + 0.01 * generator.standard_normal(30)
+    many = 1.0 + 0.01 * generator.standard_normal(300)
+    _, low_few, high_few = measure.spread_interval(few)
+    _, low_many, high_many = measure.spread_interval(many)
+    assert high_many - low_many < (high_few - low_few) / 2
+
+
+def test_spread_interval_of_thirty_samples():
+    ratio, low, high = measure.spread_interval(1.0 + 0.01 * np.array([-1.0, 1.0] * 15))
+    assert high / ratio == pytest.approx(1.3444, abs=1e-3)
+    assert low / ratio == pytest.approx(0.7964, abs=1e-3)
+
+
+def test_spread_command_prints_every_output(tmp_path, capsys):
+    for index in range(3):
+        lines = [f"{output}_ua = {1 + 0.01 * index}" for output in measure.OUTPUTS]
+        (tmp_path / f"post{index}.log").write_text("\n".join(lines) + "\n")
+    files = [str(tmp_path / f"post{index}.log") for index in range(3)]
+    assert measure.main(["spread"] + files) == 0
+    printed = capsys.readouterr().out
+    assert "samples: 3" in printed
+    assert "isrc3: sigma/mean 0.990%" in printed
+
+
+def test_spread_command_fails_on_a_garbled_figure(tmp_path, capsys):
+    for index in range(3):
+        lines = [f"{output}_ua = {'1.0x' if index == 1 and output == 'isnk2' else 1.0}" for output in measure.OUTPUTS]
+        (tmp_path / f"post{index}.log").write_text("\n".join(lines) + "\n")
+    files = [str(tmp_path / f"post{index}.log") for index in range(3)]
+    assert measure.main(["spread"] + files) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_spread_command_fails_on_a_missing_output(tmp_path, capsys):
+    for index in range(3):
+        lines = [f"{output}_ua = {1 + 0.01 * index}" for output in measure.OUTPUTS if index != 2 or output != "isrc3"]
+        (tmp_path / f"post{index}.log").write_text("\n".join(lines) + "\n")
+    files = [str(tmp_path / f"post{index}.log") for index in range(3)]
+    assert measure.main(["spread"] + files) == 1
+    assert "isrc3" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
 # Line sensitivity
 # ------------------------------------------------------------------------------
 def line_values(**changes):
