@@ -20,10 +20,13 @@ sim:
 # drawn leaves, built from their scripts into build/layout
 layout: $(LEAVES:%=build/layout/%.gds)
 
+# Each leaf is built in an empty folder of its own, because Magic reads back
+# any .mag left by an earlier run and paints it under the new layout.
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout && rm -f $@
-	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	@test -s $@ || { echo "layout: $* wrote no GDS"; exit 1; }
+	@rm -rf build/layout/$*.work $@ && mkdir -p build/layout/$*.work
+	cd build/layout/$*.work && $(MAGIC) ../../../layout/$*.tcl > ../$*.log 2>&1 || { tail -20 ../$*.log; exit 1; }
+	@test -s build/layout/$*.work/$*.gds || { echo "layout: $* wrote no GDS"; exit 1; }
+	mv build/layout/$*.work/$*.gds $@
 
 # whole sign-off of every configuration, then the tests
 check: layout

@@ -31,11 +31,13 @@ xpull6   pull5  vg   vss    vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0
 * Injector
 * ------------------------------------------------------------------------------
 
-* kick dips about 0.5 V below vss while vg falls at start-up, through the
-* pull-down's gate charge. The drain junction of xpull1 clamps it.
+* The pull-down's channel charge drags kick below vss as vg falls at
+* start-up. The clamp then conducts from vr and holds kick inside the rails.
+* In operation its gate drive is M2's, so it carries about 1/30000 of M2's
+* current. A clamp to vss would latch the injector on.
 xblock   feed   pd   vdd_su vdd_su sky130_fd_pr__pfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ switch, off in power-down
 xinject  vgn    kick feed   vdd_su sky130_fd_pr__pfet_01v8     w=0.42 l=2   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 2.7 uA at ss_cold, small gate on kick
 xpdkick  kick   pd   vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ arms the injector in power-down
-xclamp   kick   vgn  vr     vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ clamp
+xclamp   kick   vgn  vr     vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0.145 as=0.145 pd=1.58 ps=1.58  $ kick clamp
 
 .ends gb_startup

@@ -10,7 +10,8 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 CELLS = sorted(glob.glob(os.path.join(HERE, "..", "cells", "*.spice")))
 LEAVES = ["gb_core", "gb_rdeg", "gb_ota", "gb_startup", "gb_dist"]
-KIT_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
+KIT_MOS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+           "sky130_fd_pr__pfet_01v8_lvt")
 KIT_OTHER = ("sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1")
 
 

@@ -1,0 +1,145 @@
+=========================================
+Granite-bias crossing corners and spread
+=========================================
+
+1. Crossing corners
+===================
+
+The three sign-off corners hold process, supply, temperature and passives
+together. The crossing corners below take them apart, at the ends of the
+specification's ranges, and run the shortest bench of each block once:
+gmr for the core and resistor, loop for the OTA, pdrel for the start-up, and
+comp and top for the distribution. They are run by ``make crossings``
+outside CI, on the schematic of every block.
+
+The corners are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistor and capacitor
+   * - ss_cold_rlow
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_hot_rhigh
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+   * - sf_cold_low
+     - sf
+     - 1.62 V
+     - -40 C
+     - typical
+   * - fs_hot_low
+     - fs
+     - 1.62 V
+     - 85 C
+     - typical
+   * - ss_hot_low
+     - ss
+     - 1.62 V
+     - 85 C
+     - typical
+
+1.1 First run
+-------------
+
+The first run used the frozen sizes with an nfet_01v8 mirror load in the
+OTA. Every figure met its row except one near miss: pd release at
+fs_hot_low settled in 44.7 us against the 50 us limit. The OTA's input on
+da left its common-mode range after release (failure note 5.6), and the
+load is now nfet_01v8_lvt. The other figures of the first run differed from
+the second by less than 0.5% of their limits.
+
+1.2 Run with the lvt load
+-------------------------
+
+The table gives every figure of ``make crossings`` with the lvt load, on the
+schematic. The output current is PTAT over 1/R, so the twelve outputs move
+with temperature and resistance by design. Only their spread is held at
+these corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm*R
+     - Phase margin (deg)
+     - Settling after pd (us)
+     - Start-up current (nA)
+     - Rail excursion (mV)
+     - Sink compliance (%)
+     - Output (uA)
+     - Spread (%)
+   * - ss_cold_rlow
+     - 1.3435
+     - 75.97
+     - 11.87
+     - 0.12
+     - 64.7
+     - 0.078
+     - 0.916
+     - 0.017
+   * - ff_hot_low
+     - 1.3498
+     - 75.05
+     - 9.20
+     - 0.20
+     - 71.7
+     - 0.087
+     - 1.279
+     - 0.004
+   * - ff_hot_rhigh
+     - 1.3556
+     - 74.94
+     - 11.30
+     - 24.2
+     - 91.2
+     - 0.100
+     - 0.955
+     - 0.002
+   * - sf_cold_low
+     - 1.3451
+     - 76.28
+     - 15.61
+     - 0.16
+     - 70.2
+     - 0.117
+     - 0.772
+     - 0.010
+   * - fs_hot_low
+     - 1.3521
+     - 75.87
+     - 9.91
+     - 0.14
+     - 66.6
+     - 0.073
+     - 1.097
+     - 0.007
+   * - ss_hot_low
+     - 1.3477
+     - 75.01
+     - 12.02
+     - 0.13
+     - 69.1
+     - 0.066
+     - 1.103
+     - 0.008
+
+Every block works at every crossing, and every figure meets the row that
+holds it at the sign-off corners: gm*R within 1.2836 to 1.418, at least 55
+degrees of phase margin, settling within 50 us with under 100 nA of
+start-up current, inner nodes within 300 mV of the rails, and sinks within
+2% over their compliance range. No crossing case needed a row of its own.
