@@ -6,6 +6,10 @@
 .include ../cells/gb_rdeg.spice
 .include loads.spice
 
+* The default reltol of 1e-3 left the replica's operating point up to 1% off
+* its own drain current in weak inversion, and gm*R moved with the netlist.
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+
 * steady supply, pd low
 vsupply supply 0 {vdd}
 rsupply supply vdd 10

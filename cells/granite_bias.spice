@@ -17,10 +17,12 @@ cvgn vgn vss 20f   $ 100 um of met2 from OTA to core, start-up and distribution
 cvcp vcp vss 20f   $ 100 um of met2 from distribution to core and start-up
 cda  da  vss 5f    $ 25 um from core to OTA
 
-* Isolated well junctions of the core pair as their capacitance. The kit's
-* pw2dn and ps2dn cards divide rs = 9e-10 by the area in square microns, and
-* that 1e-12 ohm resistor breaks the operating point and the transient on vr.
-* The wells bench holds the kit junctions alone at this size.
-cjpw vr  vdd 264f  $ M2 p-wells to deep n-well, pw2dn at 960 um2
-cjdnw vss vdd 144f $ deep n-well to substrate, ps2dn at 1380 um2
+* Isolated well junctions of the core pair, less the area capacitance that
+* extraction of gb_core already gives (156 fF and 287 fF). The kit's pw2dn
+* and ps2dn cards divide rs = 900e-12 by the area in square microns, and that
+* 1e-12 ohm resistor breaks the operating point and the transient on vr, so
+* the junctions stand in as capacitors. The wells bench holds the kit diodes
+* alone at the drawn size.
+cjpw vr  vdd 210f  $ M2 p-wells to deep n-well, pw2dn at 1300 um2
+cjdnw vss vdd 91f  $ M1 p-well and the three deep n-wells, 391 and 1997 um2
 .ends
