@@ -143,3 +143,62 @@ holds it at the sign-off corners: gm*R within 1.2836 to 1.418, at least 55
 degrees of phase margin, settling within 50 us with under 100 nA of
 start-up current, inner nodes within 300 mV of the rails, and sinks within
 2% over their compliance range. No crossing case needed a row of its own.
+
+2. Mismatch over 300 samples
+============================
+
+The 30-seed rows of the specification estimate sigma within a factor of
+about 1.2 at 95% confidence. The top bench was therefore run once with 300
+fixed seeds at tt by ``make mismatch-long``, outside CI, with the four drawn
+leaves extracted and gb_dist as its schematic. The interval is the
+chi-square interval of sigma, with the mean of 300 samples taken as exact.
+
+The table gives sigma over mean of every output with its 95% interval.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Sigma/mean (%)
+     - 95% interval (%)
+   * - isnk0
+     - 1.111
+     - 1.029 to 1.208
+   * - isnk1
+     - 1.187
+     - 1.099 to 1.291
+   * - isnk2
+     - 1.166
+     - 1.080 to 1.268
+   * - isnk3
+     - 1.159
+     - 1.073 to 1.260
+   * - isnk4
+     - 1.154
+     - 1.069 to 1.255
+   * - isnk5
+     - 1.213
+     - 1.123 to 1.319
+   * - isnk6
+     - 1.163
+     - 1.077 to 1.264
+   * - isnk7
+     - 1.154
+     - 1.069 to 1.255
+   * - isrc0
+     - 1.049
+     - 0.971 to 1.140
+   * - isrc1
+     - 1.031
+     - 0.954 to 1.120
+   * - isrc2
+     - 1.067
+     - 0.988 to 1.160
+   * - isrc3
+     - 0.986
+     - 0.913 to 1.072
+
+The worst output, isnk5, has an upper bound of 1.32%, below the 1.5% limit,
+so no device was enlarged. An earlier 300-sample run on the schematic of
+every block, with the OTA's first nfet_01v8 load and R at 55.7 kOhm, gave a
+worst output of 1.150% (isnk3, 1.065 to 1.250%).

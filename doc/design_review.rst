@@ -147,7 +147,8 @@ the row, check or run that covers each.
      - A clamp nfet (0.5/20) from kick to vr with its gate on vgn. It
        conducts only while kick is below vr during start-up. In operation its
        gate drive is that of M2, so it carries about 1/30000 of M2's current.
-     - The same three rows. kick stays within 30 mV of the rails.
+     - The same three rows. kick stays within 0.12 V of the rails on
+       the extracted leaves.
    * - R13
      - gb_core held two ideal capacitors standing in for the well
        junctions, and LVS refuses ideal elements in a drawn cell.

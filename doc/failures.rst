@@ -172,8 +172,8 @@ da was preset to vdd in power-down. At release the injector lifts vgn by
 about 0.56 V within half a microsecond, and Cc carried that jump into da,
 which reached 2.08 V on a 1.62 V supply at ss_cold (pdrel, schematic). da is
 now preset to vss by an nfet on pd, so the same jump lifts da towards its
-operating level. The worst excursion of da is now a few millivolts below
-vss.
+operating level. da now stays within 0.1 V of vss at its lowest and never
+rises above vdd.
 
 5.2 kick clamp on vss latched the injector on
 ---------------------------------------------
@@ -195,7 +195,8 @@ charge lifted the floating kick, while vgn fell within nanoseconds and M2's
 gate capacitance pulled vr down against R. A reset nfet on pd now holds kick
 at vss, and the vgn pull-downs in gb_core and gb_ota are 0.5/20 devices, so
 vgn falls over about a microsecond. The worst excursion over the pulse is
-now 186 mV (vr at ff_hot).
+now 186 mV on the schematic and 154 mV on the extracted leaves (vr at
+ff_hot).
 
 5.4 Trapezoidal ringing on the start-up current
 -----------------------------------------------
@@ -238,3 +239,116 @@ solved operating point. The servo is now a finite gain of 1 V/uA behind a
 1 Gohm and 1 F filter, which leaves a plain DC solution and opens the loop
 at 1 kHz, and the bench refuses a figure when more than 0.1% of the current
 is left in the drain source.
+
+5.8 Solver tolerance in the gm*R operating point
+------------------------------------------------
+
+With the three smaller leaves extracted, gm*R at ss_cold read 1.3588 against
+1.3474 on the schematic, while the operating point was the same to 0.3 mV.
+The replica's model current was 0.9% above the current in its drain source,
+which only a loose solution allows. The default reltol of 1e-3 stopped the
+operating point short of it in weak inversion, at a place that depended on
+the netlist. With reltol 1e-5, abstol 1e-14 and vntol 1e-8 in the gmr bench,
+the schematic and the extracted leaves agree within 0.3%.
+
+6. Layout
+=========
+
+6.1 Mirror n-well left off vdd
+------------------------------
+
+The first extraction of gb_core failed LVS because the n-well and n-tap ring
+of the mirror formed a net of their own, with nothing linking the ring to
+the vdd rail. A met1 link from the ring's top side to the rail fixed it.
+
+6.2 met1 spacing at the p-tap rings
+-----------------------------------
+
+Magic reported 0.13 um of met1 spacing where the via1 pads on the sides of
+the p-tap rings met the pads on the end strips of the pair. The met1 around
+each via1 is now grown by 0.06 um at the sides and 0.09 um at the ends.
+
+6.3 Stale .mag files read back
+------------------------------
+
+A script that ended with writeall left CELL.mag in its folder, and on the
+next run load and the device generators read it back and painted the old
+geometry under the new, so a removed strap survived a rebuild. Each leaf is
+now built in an empty folder of its own (build/layout/CELL.work).
+
+6.4 Offset of the OTA taken at the wrong output level
+-----------------------------------------------------
+
+The first offset bench of gb_ota held the output at the input level in unity
+feedback. The OTA's gain is only 20 to 30, so the drain mismatch of the load
+(out at 0.31 V against the mirror node at 0.54 V at ss_cold) read as +8.6 mV
+and -11.4 mV of offset, on the schematic and on the layout alike. The bench
+now holds the output at the gate voltage of an M1 unit at 1 uA, where vgn
+sits in the core, and a servo on inp finds the offset (1.0 to 3.6 mV with
+the lvt load).
+
+6.5 A meas average past the end of the run
+------------------------------------------
+
+A meas avg whose window lies past the end of the transient reads 0 with no
+error and does not keep its preset, where a find at an absent time fails and
+keeps it. The leaf benches therefore check each measure for the sign or
+range that it must have.
+
+6.6 Well junctions counted twice
+--------------------------------
+
+Extraction of gb_core gives the area capacitance of the isolated wells
+(156 fF from M2's p-wells to the deep n-well, 287 fF from M1's p-well and the
+deep n-wells to vss), while the top netlist carried stand-ins of 264 fF and
+144 fF for the planned wells. The drawn wells are larger (1300 um2 on vr,
+391 um2 on vss, 1997 um2 of deep n-well), and the kit diodes give 366 fF
+and 378 fF at tt (wells bench). The stand-ins are now the differences, 210 fF
+and 91 fF.
+
+6.7 MIM arrays add wiring capacitance
+-------------------------------------
+
+Magic counts the met4 over met3 overlap under the MIM arrays of gb_core as
+wiring, at 84 aF/um2, which adds about 269 fF from vdd to vg and 110 fF from
+da to vgn, some 5% of each capacitor. The top plate probably shields most of
+this in silicon, so the extracted loop is slightly pessimistic. The phase
+margin falls by 0.45 degrees from the schematic (loop bench).
+
+6.8 Rows on the extracted leaves
+--------------------------------
+
+The table compares each row's figure on the schematic with the same bench
+on the four extracted leaves (signoff sim with and without --schematic, three
+corners, gb_dist as its schematic in both). Every row still holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - gm*R at tt, ss_cold, ff_hot
+     - 1.3519, 1.3474, 1.3522
+     - 1.3520, 1.3517, 1.3496
+   * - Phase margin, worst (ff_hot)
+     - 74.51 deg
+     - 74.06 deg
+   * - Settling after pd release, worst (ss_cold)
+     - 14.52 us
+     - 15.24 us
+   * - Settling after a 10 us ramp, worst (ss_cold)
+     - 13.26 us
+     - 13.97 us
+   * - Rail excursion over the pd pulse, worst (ff_hot)
+     - 189.6 mV
+     - 154.3 mV
+   * - Power-down current, worst (ff_hot)
+     - 2.46 nA
+     - 2.60 nA
+   * - Output at tt
+     - 1.0013 uA
+     - 1.0013 uA
+   * - Sink compliance, worst (ss_cold)
+     - 0.095%
+     - 0.094%
