@@ -154,13 +154,13 @@ def line_sensitivity(values):
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
-def settle_time(time, currents, event, band=0.02, final_span=10e-6):
+def settle_time(time, currents, event, band=0.02, final_span=10e-6, alive=0.1e-6):
     """Time from event until every current stays within band of its final value.
 
     currents is a list of arrays on the time axis. The final value is the mean
     over the last final_span of the run. Returns (seconds, settled); a run that
-    ends outside the band, or whose final value is not positive, gives the
-    whole window and settled False.
+    ends outside the band, or whose final value is below alive (a dead output
+    settles too, at picoamperes), gives the whole window and settled False.
     """
     time = np.asarray(time)
     if event < time[0] or event >= time[-1]:
@@ -173,7 +173,7 @@ def settle_time(time, currents, event, band=0.02, final_span=10e-6):
     for current in currents:
         current = np.asarray(current)
         final = current[tail].mean()
-        if final <= 0:
+        if final < alive:
             return window, False
         outside = np.abs(current - final) > band * final
         after = outside & (time >= event)

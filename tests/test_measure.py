@@ -158,6 +158,14 @@ def test_dead_output_is_unsettled():
     assert not settled
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_output_settled_at_picoamperes_is_dead(order):
+    outputs = [rising(2e-6), np.full_like(TIME, 1.3e-12)]
+    seconds, settled = measure.settle_time(TIME, outputs[order:] + outputs[:order], EVENT)
+    assert not settled
+    assert seconds == pytest.approx(TIME[-1] - EVENT)
+
+
 def test_event_outside_the_run_fails():
     with pytest.raises(measure.MeasureError, match="outside the run"):
         measure.settle_time(TIME, [rising(2e-6)], 300e-6)
