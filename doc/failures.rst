@@ -251,6 +251,16 @@ operating point short of it in weak inversion, at a place that depended on
 the netlist. With reltol 1e-5, abstol 1e-14 and vntol 1e-8 in the gmr bench,
 the schematic and the extracted leaves agree within 0.3%.
 
+5.9 A dead circuit counted as settled
+-------------------------------------
+
+With the injector held off in the schematic and the layout, the circuit
+stayed at zero current after pd release, but settle_pd read 15 to 34 us and
+the planted fault was not caught. The outputs settled at a few picoamperes,
+which the settling measurement accepted as a positive final value. An output
+whose final value is below 0.1 uA now counts as dead and unsettled, and the
+fault reads 150 us (not settled) at every corner.
+
 6. Layout
 =========
 

@@ -49,11 +49,11 @@ The top cell has the following pins.
 
 ## 3 Results
 
-Every figure below comes from `signoff sim` of this revision with the four
-drawn leaves (gb_core, gb_rdeg, gb_ota, gb_startup) extracted with their
-capacitance and gb_dist as its schematic with junction areas and estimated
-wire capacitance. The same netlists are run by `signoff run
-signoff/granite_bias.toml` in CI. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+Every figure below comes from one `signoff run signoff/granite_bias.toml`
+of this revision (in `.ci/run` on a clean clone), with the four drawn leaves
+(gb_core, gb_rdeg, gb_ota, gb_startup) extracted with their capacitance and
+gb_dist as its schematic with junction areas and estimated wire
+capacitance. Corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
 low). The worst value over the corners that the row names is given, with the
 corner where it occurs. The first table has one row for each row of the
