@@ -29,18 +29,15 @@ class MeasureError(Exception):
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
-def read_values(path):
-    """Read `name value` lines into a dict, refusing repeats and garbage."""
+def read_pairs(path, split):
+    """Yield (name, value) from the lines that split takes apart, checked."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
-    values = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
+            fields = split(path, number, line)
+            if fields is None:
                 continue
-            if len(fields) != 2:
-                raise MeasureError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
             name, text = fields
             try:
                 value = float(text)
@@ -48,30 +45,38 @@ def read_values(path):
                 raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
             if not math.isfinite(value):
                 raise MeasureError(f"{path}:{number}: {name} is {text}")
-            if name in values:
-                raise MeasureError(f"{path}:{number}: {name} given twice")
-            values[name] = value
+            yield number, name, value
+
+
+def split_value_line(path, number, line):
+    fields = line.split()
+    if not fields:
+        return None
+    if len(fields) != 2:
+        raise MeasureError(f"{path}:{number}: expected 'name value', got {line.strip()!r}")
+    return fields
+
+
+def split_figure_line(path, number, line):
+    if " = " not in line:
+        return None
+    name, _, text = line.strip().partition(" = ")
+    return name, text
+
+
+def read_values(path):
+    """Read `name value` lines into a dict, refusing repeats and garbage."""
+    values = {}
+    for number, name, value in read_pairs(path, split_value_line):
+        if name in values:
+            raise MeasureError(f"{path}:{number}: {name} given twice")
+        values[name] = value
     return values
 
 
 def read_figures(path):
     """Read the `name = number` lines that a bench or script printed."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    figures = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if " = " not in line:
-                continue
-            name, _, text = line.strip().partition(" = ")
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {name} is {text}")
-            figures[name] = value
-    return figures
+    return {name: value for _, name, value in read_pairs(path, split_figure_line)}
 
 
 def read_columns(path, names):

@@ -337,11 +337,19 @@ def test_spread_interval_of_thirty_samples():
     assert low / ratio == pytest.approx(0.7964, abs=1e-3)
 
 
-def test_spread_command_prints_every_output(tmp_path, capsys):
+def write_samples(folder, value):
+    """Three sample files of the twelve outputs, value(index, output) each."""
+    files = []
     for index in range(3):
-        lines = [f"{output}_ua = {1 + 0.01 * index}" for output in measure.OUTPUTS]
-        (tmp_path / f"post{index}.log").write_text("\n".join(lines) + "\n")
-    files = [str(tmp_path / f"post{index}.log") for index in range(3)]
+        lines = [f"{output}_ua = {value(index, output)}" for output in measure.OUTPUTS]
+        path = folder / f"post{index}.log"
+        path.write_text("\n".join(line for line in lines if not line.endswith("= None")) + "\n")
+        files.append(str(path))
+    return files
+
+
+def test_spread_command_prints_every_output(tmp_path, capsys):
+    files = write_samples(tmp_path, lambda index, output: 1 + 0.01 * index)
     assert measure.main(["spread"] + files) == 0
     printed = capsys.readouterr().out
     assert "samples: 3" in printed
@@ -349,19 +357,13 @@ def test_spread_command_prints_every_output(tmp_path, capsys):
 
 
 def test_spread_command_fails_on_a_garbled_figure(tmp_path, capsys):
-    for index in range(3):
-        lines = [f"{output}_ua = {'1.0x' if index == 1 and output == 'isnk2' else 1.0}" for output in measure.OUTPUTS]
-        (tmp_path / f"post{index}.log").write_text("\n".join(lines) + "\n")
-    files = [str(tmp_path / f"post{index}.log") for index in range(3)]
+    files = write_samples(tmp_path, lambda index, output: "1.0x" if (index, output) == (1, "isnk2") else 1.0)
     assert measure.main(["spread"] + files) == 1
     assert "not a number" in capsys.readouterr().err
 
 
 def test_spread_command_fails_on_a_missing_output(tmp_path, capsys):
-    for index in range(3):
-        lines = [f"{output}_ua = {1 + 0.01 * index}" for output in measure.OUTPUTS if index != 2 or output != "isrc3"]
-        (tmp_path / f"post{index}.log").write_text("\n".join(lines) + "\n")
-    files = [str(tmp_path / f"post{index}.log") for index in range(3)]
+    files = write_samples(tmp_path, lambda index, output: None if (index, output) == (2, "isrc3") else 1 + 0.01 * index)
     assert measure.main(["spread"] + files) == 1
     assert "isrc3" in capsys.readouterr().err
 
