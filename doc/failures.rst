@@ -28,16 +28,17 @@ signoff/pending.
 
 A resistor of 48 kOhm gave 1.16 to 1.18 uA at tt, because the slope factor of
 nfet_01v8 in this bias is about 1.55 (vr = 55.6 mV at 1 uA) and not the 1.34
-that 48 kOhm assumes. R is
-now eight units of res_high_po (1.41 x 29 um), 55.65 kOhm at tt.
+that 48 kOhm assumes. R became
+eight units of res_high_po (1.41 x 29 um), 55.65 kOhm at tt, and was
+shortened again after the M1 unit changed (note 5.10).
 
 1.3 gm*R centre out of reach by M1's width
 ------------------------------------------
 
 At L = 2 um the typical gm*R sits at 1.344, inside the 1.3378 to 1.3655
 window but below its 1.352 centre. Widening M1 to 120 um moved it only to
-1.348, so the inversion level is not the lever there. M1 stays at 88 um
-(176 um2).
+1.348, so the inversion level is not the lever there. M1 stayed at 88 um
+(176 um2) until L was found to be the lever (note 5.5).
 
 1.4 OTA tail and Cc out of their budgets
 ----------------------------------------
@@ -260,6 +261,14 @@ the planted fault was not caught. The outputs settled at a few picoamperes,
 which the settling measurement accepted as a positive final value. An output
 whose final value is below 0.1 uA now counts as dead and unsettled, and the
 fault reads 150 us (not settled) at every corner.
+
+5.10 Outputs low after the M1 change
+------------------------------------
+
+With the M1 unit at 176/1 the twelve outputs read 0.954 uA at tt, 4.6% low,
+because the shorter channel lowers the pair's slope factor and so I*R at a
+given R. The resistor units were shortened from 29 to 27.6 um (53 kOhm at
+tt), which puts the outputs at 1.0013 uA and leaves gm*R at 1.352.
 
 6. Layout
 =========
