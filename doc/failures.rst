@@ -66,7 +66,7 @@ vdd conducts 3.4 uA at tt, so a pull-down of 20 nA from a gate on vdd_su
 would need about 170 devices in series. The pull-down gate is on vg
 instead, with six 0.5/20 devices in series. It is strong while the core is
 off (vg near vdd) and falls below the sense current once the core runs.
-After start-up the vdd_su current is 0.01 to 12 nA.
+On that first circuit the vdd_su current after start-up was 0.01 to 12 nA.
 
 2.2 Narrow stack fails the operating point
 ------------------------------------------
@@ -196,7 +196,7 @@ charge lifted the floating kick, while vgn fell within nanoseconds and M2's
 gate capacitance pulled vr down against R. A reset nfet on pd now holds kick
 at vss, and the vgn pull-downs in gb_core and gb_ota are 0.5/20 devices, so
 vgn falls over about a microsecond. The worst excursion over the pulse is
-now 186 mV on the schematic and 154 mV on the extracted leaves (vr at
+now 189.6 mV on the schematic and 154 mV on the extracted leaves (vr at
 ff_hot).
 
 5.4 Trapezoidal ringing on the start-up current
@@ -371,3 +371,50 @@ corners, gb_dist as its schematic in both). Every row still holds.
    * - Sink compliance, worst (ss_cold)
      - 0.095%
      - 0.094%
+
+7. Error model
+==============
+
+The figures in this section come from `signoff sim` of the model bench on
+the extracted leaves, at the corner that each note names.
+
+7.1 Cascode leakage read as M1 current
+--------------------------------------
+
+The pair block first turned the core's cascodes off with vcp at vdd. At
+ff_hot the lvt cascode of branch A still leaked into da, which the block
+read as 1% less M1 current, so M2 appeared as 4.04 M1 units in place of
+3.96 and the model stood 2.07 percentage points above the transistors. vcp
+is now held 0.3 V above vdd in that block, and the pair ratio reads 3.96 at
+every corner.
+
+7.2 EKV fit over too wide a window
+----------------------------------
+
+n and the specific current were first fitted to the M1 unit's I-V over a
+decade either side of the branch current. The kit's slope factor is not
+constant over that range, so the fit matched the whole window and not the
+local slope, and gm*R came out 0.70 to 0.78 points above the transistors
+(1.3614 against 1.3520 at tt). The fit now spans the currents that the two
+sides of the pair carry, from half of I_B/4 to twice I_B, and the model
+stands within 0.5 points at every corner.
+
+7.3 OTA offset at the wrong output level
+----------------------------------------
+
+In plain unity feedback the OTA's output sits at vg, 0.33 V above the vgn
+that it drives in the core at ff_hot, and with a gain of 20 to 30 the offset
+read 17.2 mV. A linear correction by the gain still gave 6.7 mV against the
+1.58 mV that the loop shows between da and vg. The block now also runs a
+copy whose feedback passes through a level shift, so that its output sits at
+the operating vgn, and reads 1.53 mV. Both offsets are printed, and the model
+uses the second.
+
+7.4 Vectors lost between analyses
+---------------------------------
+
+In ngspice a vector made by let belongs to the plot that was current, so a
+value kept from one op was gone after the next op, and a later let failed
+with an error while the deck still ran to its end. The block decks now keep
+such values in control variables (set) and the command fails on any error
+line in the ngspice log.
