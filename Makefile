@@ -5,12 +5,12 @@ CONFIG  := signoff/granite_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SAMPLES ?= 0
-BENCHES := top gmr comp loop ramp pdrel pulse line noise wells
+BENCHES := top gmr comp loop ramp pdrel pulse line noise wells model
 LEAVES  := gb_rdeg gb_core gb_ota gb_startup
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim check test pending layout crossings mismatch-long $(BENCHES)
+.PHONY: sim check test pending layout crossings mismatch-long plots $(BENCHES)
 
 # twelve currents and gm*R at the typical corner
 sim:
@@ -53,6 +53,10 @@ crossings:
 mismatch-long:
 	signoff sim $(CONFIG) top --corner tt --samples 300 --out build/mismatch
 	$(PYTHON) benches/measure.py spread build/mismatch/spec/top/tt_sample_*/post.log
+
+# datasheet plots into doc/, from runs in build/plots
+plots: layout
+	$(PYTHON) doc/plots/make_plots.py
 
 # one bench at one corner while designing, e.g. make loop CORNER=ss_cold
 $(BENCHES):
