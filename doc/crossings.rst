@@ -56,20 +56,23 @@ The corners are listed in the following table.
 1.1 First run
 -------------
 
-The first run used the frozen sizes with an nfet_01v8 mirror load in the
-OTA. Every figure met its row except one near miss: pd release at
-fs_hot_low settled in 44.7 us against the 50 us limit. The OTA's input on
-da left its common-mode range after release (failure note 5.6), and the
-load is now nfet_01v8_lvt. The other figures of the first run differed from
-the second by less than 0.5% of their limits.
+The first run used an nfet_01v8 mirror load in the OTA. Every figure met its
+row except one near miss: pd release at fs_hot_low settled in 44.7 us
+against the 50 us limit. The OTA's input on da left its common-mode range
+after release (failure note 5.6), and the load is now nfet_01v8_lvt. A
+second run with the lvt load, made before R and the M1 unit took their
+frozen sizes, settled within 15.6 us at every crossing.
 
-1.2 Run with the lvt load
--------------------------
+1.2 Run at the frozen sizes
+---------------------------
 
-The table gives every figure of ``make crossings`` with the lvt load, on the
-schematic. The output current is PTAT over 1/R, so the twelve outputs move
-with temperature and resistance by design. Only their spread is held at
-these corners.
+The table gives every figure of ``make crossings`` with the lvt load, the
+M1 unit of 176/1 and R of eight 1.41 x 27.6 um units, on the schematic. The
+output current is PTAT over 1/R, so the twelve outputs move with temperature
+and resistance by design. Only their spread is held at these corners. The
+rows iout_min and iout_max hold the outputs at tt alone, so signoff prints
+them as missed at three of these corners, and the target ends with an
+error for that reason.
 
 .. list-table::
    :header-rows: 1
@@ -84,59 +87,59 @@ these corners.
      - Output (uA)
      - Spread (%)
    * - ss_cold_rlow
-     - 1.3435
-     - 75.97
-     - 11.87
-     - 0.12
-     - 64.7
-     - 0.078
-     - 0.916
+     - 1.3428
+     - 76.06
+     - 11.71
+     - 0.13
+     - 66.3
+     - 0.075
+     - 0.962
      - 0.017
    * - ff_hot_low
-     - 1.3498
-     - 75.05
-     - 9.20
-     - 0.20
-     - 71.7
+     - 1.3490
+     - 75.22
+     - 9.07
+     - 0.19
+     - 73.7
      - 0.087
-     - 1.279
+     - 1.342
      - 0.004
    * - ff_hot_rhigh
-     - 1.3556
-     - 74.94
-     - 11.30
-     - 24.2
-     - 91.2
-     - 0.100
-     - 0.955
-     - 0.002
+     - 1.3551
+     - 75.05
+     - 11.39
+     - 22.8
+     - 93.6
+     - 0.098
+     - 1.003
+     - 0.001
    * - sf_cold_low
-     - 1.3451
-     - 76.28
-     - 15.61
-     - 0.16
-     - 70.2
-     - 0.117
-     - 0.772
-     - 0.010
+     - 1.3443
+     - 76.38
+     - 15.32
+     - 0.17
+     - 72.1
+     - 0.112
+     - 0.810
+     - 0.011
    * - fs_hot_low
-     - 1.3521
-     - 75.87
-     - 9.91
-     - 0.14
-     - 66.6
-     - 0.073
-     - 1.097
-     - 0.007
-   * - ss_hot_low
-     - 1.3477
-     - 75.01
-     - 12.02
+     - 1.3513
+     - 76.13
+     - 9.71
      - 0.13
-     - 69.1
-     - 0.066
-     - 1.103
+     - 68.2
+     - 0.073
+     - 1.152
      - 0.008
+   * - ss_hot_low
+     - 1.3459
+     - 75.12
+     - 11.76
+     - 0.13
+     - 70.9
+     - 0.066
+     - 1.157
+     - 0.009
 
 Every block works at every crossing, and every figure meets the row that
 holds it at the sign-off corners: gm*R within 1.2836 to 1.418, at least 55

@@ -75,14 +75,16 @@ specification.
 | startup_current_ramp | at most 100 nA | 14.6 nA | ff_hot | ramp | extracted leaves | met |
 | settle_pd | at most 50 us | 15.2 us | ss_cold | pdrel | extracted leaves | met |
 | startup_current_pd | at most 100 nA | 14.6 nA | ff_hot | pdrel | extracted leaves | met |
-| model_gm_r | at most 1.5 pp | not measured | | model | model | pending |
+| model_gm_r | at most 1.5 pp | 0.47 pp | ss_cold | model | model against extracted leaves | met |
 | line_sensitivity (stretch) | at most 1%/V | 0.65%/V | ff_hot | line | extracted leaves | met |
 | output_noise (stretch) | at most 0.5% | 0.097% | ss_cold | noise | extracted leaves, estimate from .noise | met |
 
 The design holds rows of its own against junction stress and power-down. No
 inner node (da, vg, vgn, vcp, vcn, vr, kick) may leave the rails by more
 than 0.3 V while the supply ramps, at pd release, or over a 1 us pd pulse
-from the running state. The following table gives these rows.
+from the running state. The model's own gm·R is held to the bounds of the
+gm_r row, so that a fault in the core moves a figure of the model too. The
+following table gives these rows.
 
 | Row | Limit | Result | Worst at | Bench | Status |
 |---|---|---|---|---|---|
@@ -92,6 +94,7 @@ from the running state. The following table gives these rows.
 | pd_current | at most 100 nA | 2.6 nA | ff_hot | pdrel | met |
 | settle_pulse | at most 50 us | 15.1 us | ss_cold | pulse | met |
 | startup_current_pulse | at most 100 nA | 14.6 nA | ff_hot | pulse | met |
+| gm_r_model | 1.2836 to 1.418 | 1.3453 to 1.3514 | ss_cold, ff_hot | model | met |
 
 Each drawn leaf is signed off alone by its own configuration (kind analog):
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
@@ -105,14 +108,33 @@ extracted layout.
 | gb_core | pair_ratio | 3.96 to 4.04 | 4.000 to 4.003 | |
 | gb_rdeg | unit_ratio | 7.84 to 8.16 | 8.000 | 665 um2 |
 | gb_ota | offset | -5 to 5 mV | 1.04 to 3.58 mV | 489 um2 |
-| gb_startup | inject | at least 2 uA | 2.75 uA (ss_cold) | 716 um2 |
-| gb_startup | off | at most 20 nA | 0.002 nA | |
+| gb_startup | inject_ua | at least 2 uA | 2.75 uA (ss_cold) | 716 um2 |
+| gb_startup | off_na | at most 20 nA | 0.002 nA | |
 
-The model's agreement and the datasheet stay open in signoff/pending, which
-CI prints. The three planted faults are caught: M2's body on vss in the left
-M2 well (schematic and layout) moves gm_r_typical to 1.21, an injector held
-off (schematic and layout) leaves pdrel unsettled, and a series link of
-gb_rdeg that skips one unit fails LVS of gb_rdeg.
+The model bench runs block simulations of the extracted leaves at each
+corner (the M1 unit's I-V over temperature, R, the mirror and output copies,
+the OTA in unity feedback, and the blocks' .noise), and the Python model in
+model/ predicts gm·R from them with the charge-based EKV pair equation. The
+same command simulates the replica of the gmr bench for the comparison. The
+following table gives its figures from the same run.
+
+| Corner | gm·R, model | gm·R, transistors | Error | n | IC of the replica |
+|---|---|---|---|---|---|
+| tt | 1.3496 | 1.3520 | -0.18 pp | 1.460 | 0.043 |
+| ss_cold | 1.3453 | 1.3517 | -0.47 pp | 1.468 | 0.056 |
+| ff_hot | 1.3514 | 1.3496 | +0.13 pp | 1.460 | 0.041 |
+
+The model also predicts the output spread (1.15% for a sink and 1.03% for a
+source at tt, against 1.07 to 1.31% and 1.17 to 1.31% in the 30-seed rows)
+and estimates the output noise (0.13% at tt for isnk0, against 0.085% from
+the noise bench). The datasheet, doc/datasheet.rst, gives every row, the
+model beside the transistors, the areas and the main curves.
+
+The four planted faults are caught: M2's body on vss in the left M2 well
+(schematic and layout) moves gm_r_typical to 1.205 and the model's
+gm_r_model to 1.203, an injector held off (schematic and layout) leaves
+pdrel unsettled, and a series link of gb_rdeg that skips one unit fails LVS
+of gb_rdeg.
 
 The isolated wells' junctions are carried in the top netlist as capacitors
 (210 fF on vr and 91 fF on vss, the kit diodes' capacitance less the area
@@ -138,9 +160,10 @@ every miss is on the list in signoff/pending.
 | `make layout` | the four drawn leaves from their Magic scripts, into build/layout |
 | `make sim` | the top bench at tt (the twelve currents) and the gmr bench at tt (gm·R) |
 | `make check` | the layouts, then `signoff run` on every configuration in signoff/, then the tests |
-| `make BENCH CORNER=ss_cold` | one bench at one corner while designing (top, gmr, comp, loop, ramp, pdrel, pulse, line, noise, wells) |
+| `make BENCH CORNER=ss_cold` | one bench at one corner while designing (top, gmr, comp, loop, ramp, pdrel, pulse, line, noise, wells, model) |
 | `make crossings` | the shortest bench of each block at six crossing corners, on the schematic, outside CI |
 | `make mismatch-long` | the top bench with 300 mismatch samples at tt and the spread of each output, outside CI |
+| `make plots` | the datasheet's plots in doc/, from `signoff sim` runs into build/plots and the drawn layouts |
 
 `make check` is the test command, and CI runs it through `.ci/run`.
 
@@ -151,6 +174,9 @@ every miss is on the list in signoff/pending.
 | cells/ | one SPICE subcircuit per block, and the top netlist |
 | layout/ | one Magic Tcl script per drawn leaf |
 | benches/ | ngspice testbenches, their loads, fixture and settling run, the crossing configuration, and measure.py, which reduces their data to figures |
+| benches/model/ | the block decks of the model bench |
+| model/ | the error model (granite_bias_model.py) and the model bench's command (block_sims.py) |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn leaf), the locked limits and the list of open items |
-| tests/ | pytest of measure.py and of the cell netlists, with their inputs and the planted fault patches in tests/cases/ |
-| doc/ | the design review, the design failure notes, and the crossing and mismatch runs |
+| tests/ | pytest of measure.py, the model and the cell netlists, with their inputs and the planted fault patches in tests/cases/ |
+| doc/ | the datasheet and its plots, the design review, the design failure notes, and the crossing and mismatch runs |
+| doc/plots/ | the generator of the plots (`make plots`); every PNG in doc/ is generated by it |
