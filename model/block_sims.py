@@ -18,9 +18,9 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 # ------------------------------------------------------------------------------
 # Decks, in order
 # ------------------------------------------------------------------------------
-# The replica deck runs first, because its operating point biases the others.
+# The transistor deck runs first, because its operating point biases the others.
 DECKS = [
-    ("replica", ["cells/granite_bias.spice", "benches/loads.spice"],
+    ("transistors", ["cells/granite_bias.spice", "benches/loads.spice", "benches/replica.spice"],
      ["op_vgn", "op_da", "op_vg", "op_vcp", "op_vr", "loop_offset_mv",
       "replica_current", "resistance_second", "replica_gm", "gm_r_transistors"]),
     ("pair", [],
@@ -113,7 +113,7 @@ def main():
     bias = {}
     for name, includes, expected in DECKS:
         figures.update(run_deck(folder, name, includes, expected, bias, temperature))
-        if name == "replica":
+        if name == "transistors":
             bias = {key: figures[key] for key in BIAS}
     model.write_values(folder / model.BLOCKS_FILE, figures)
 

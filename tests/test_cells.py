@@ -82,6 +82,6 @@ def test_m2_body_is_its_source():
 
 def test_gmr_replica_is_the_m1_unit():
     core = {name: parameters for name, _, parameters in instances(os.path.join(HERE, "..", "cells", "gb_core.spice"))}
-    bench = {name: parameters for name, _, parameters in instances(os.path.join(HERE, "..", "benches", "gmr.sp"))}
+    bench = {name: parameters for name, _, parameters in instances(os.path.join(HERE, "..", "benches", "replica.spice"))}
     for key in ("w", "l", "nf", "ad", "as", "pd", "ps"):
         assert bench["xrep"][key] == core["xm1"][key], f"replica {key}={bench['xrep'][key]}, M1 {key}={core['xm1'][key]}"

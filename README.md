@@ -173,7 +173,7 @@ every miss is on the list in signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top netlist |
 | layout/ | one Magic Tcl script per drawn leaf |
-| benches/ | ngspice testbenches, their loads, fixture and settling run, the crossing configuration, and measure.py, which reduces their data to figures |
+| benches/ | ngspice testbenches, their loads, fixture and settling run, the replica circuit that the gmr and model benches share, the crossing configuration, and measure.py, which reduces their data to figures |
 | benches/model/ | the block decks of the model bench |
 | model/ | the error model (granite_bias_model.py) and the model bench's command (block_sims.py) |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn leaf), the locked limits and the list of open items |
