@@ -13,8 +13,8 @@ vsupply vdd 0 {vdd}
 xmirror vdd 0 0 mgn mda mvg mcp 0 gb_core
 vmgn   mgn 0 0
 vmcp   mcp 0 {vdd - 1.15}
-vmda   mda 0 {vdd - 1.32}
-vmvg   mvg 0 {vdd - 1.32}
+vmda   mda 0 {vdd - 1.27}
+vmvg   mvg 0 {vdd - 1.27}
 
 * ------------------------------------------------------------------------------
 * Pair copy

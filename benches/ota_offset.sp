@@ -8,9 +8,9 @@
 vsupply vdd 0 {vdd}
 vpd     pd  0 0
 
-* The gate line sits near vdd - 1.32 V in the core, and the loop holds da
+* The gate line sits near vdd - 1.27 V in the core, and the loop holds da
 * equal to vg, so one source drives the tail gate and the inverting input.
-vcm cm 0 {vdd-1.32}
+vcm cm 0 {vdd-1.27}
 
 * The output is held at the gate voltage of an M1 unit at 1 uA, where vgn
 * sits in the core. The OTA's gain is only 20 to 30, so an output held at the

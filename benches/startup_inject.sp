@@ -21,7 +21,7 @@ voffr   offr  0 0
 * ------------------------------------------------------------------------------
 xrun    vdd 0 runpd rung runcp rungn runr gb_startup
 vrunpd  runpd 0 0
-vrung   rung  0 {vdd - 1.32}
+vrung   rung  0 {vdd - 1.27}
 vruncp  runcp 0 {vdd - 1.15}
 vrungn  rungn 0 0.5
 vrunr   runr  0 0

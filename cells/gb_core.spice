@@ -7,10 +7,18 @@
 * ------------------------------------------------------------------------------
 * Mirror mains and cascodes
 * ------------------------------------------------------------------------------
-xmaina  sa  vg  vdd vdd sky130_fd_pr__pfet_01v8     w=5 l=16 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ main unit, two 2.5 um fingers, 80 um2
-xcasa   da  vcp sa  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ Vsg about 0.7 V at ss_cold
-xmainb  sb  vg  vdd vdd sky130_fd_pr__pfet_01v8     w=5 l=16 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16  $ main unit
-xcasb   vg  vcp sb  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ Vsg about 0.7 V at ss_cold
+xmaina  sa  vg  vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=20 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ main unit, four 2 um fingers, 160 um2
+xcasa   da  vcp sa  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58  $ Vsg 0.7 V at ss_cold
+xmainb  sb  vg  vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=20 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ main unit
+xcasb   vg  vcp sb  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* At pd release and after a fast ramp the mains turn on while their
+* cascodes are still off, and the mains' channel charge drove sa and sb
+* volts below vss. The clamps conduct only while the injector holds vgn up
+* and the net is near vss. In operation their gate sits a volt below their
+* source.
+xclampa vdd vgn sa  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ release clamp
+xclampb vdd vgn sb  vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Core pair
