@@ -53,7 +53,7 @@ proc pin {name layer x1 y1 x2 y2} {
 # finger j sits between strips j and j + 1. Pad, strip and ring offsets below
 # are those that the generator draws for these sizes.
 set pairY      0.0
-set tailX     17.665
+set tailX     19.665
 set loadY     -5.4
 set pdY       -9.24
 
@@ -78,9 +78,11 @@ place xpair sky130_fd_pr__pfet_01v8_lvt 0 $pairY \
 place xload sky130_fd_pr__nfet_01v8_lvt 0 $loadY \
     {w 2.5 l 2 nf 10 viagl 100 viagr 100}
 place xtail sky130_fd_pr__pfet_01v8 $tailX $pairY \
-    {w 1.2 l 16 nf 1 viagl 100 viagr 100}
+    {w 2.5 l 20 nf 1 viagl 100 viagr 100}
 place xpdout sky130_fd_pr__nfet_01v8 0 $pdY \
     {w 0.5 l 20 nf 1 viagl 100 viagr 100}
+place xclamp sky130_fd_pr__nfet_01v8_lvt $tailX $loadY \
+    {w 0.42 l 1 nf 1 viagl 100 viagr 100}
 
 # ------------------------------------------------------------------------------
 # Input pair
@@ -95,13 +97,12 @@ foreach k {2 8} {
 foreach k {4 6} {
     via1 [pairStrip $k] -0.75
 }
-rect metal2 [expr {[pairStrip 0] - 0.16}] -0.15 [expr {$tailX - 8.145 + 0.16}] 0.15
+rect metal2 [expr {[pairStrip 0] - 0.16}] -0.15 [expr {$tailX - 10.145 + 0.16}] 0.15
 rect metal2 [expr {[pairStrip 2] - 0.16}] 0.6 [expr {[pairStrip 8] + 0.16}] 0.9
 rect metal2 [expr {[pairStrip 4] - 0.16}] -0.9 [expr {[pairStrip 6] + 0.16}] -0.6
 
-# n-well ring joined to the end strips
-rect metal1 -7.135 -0.2 [expr {[pairStrip 0] + 0.115}] 0.2
-rect metal1 [expr {[pairStrip 10] - 0.115}] -0.2 7.135 0.2
+# n-well ring on vdd, joined to the tail's ring
+rect metal1 6.9 -2.05 [expr {$tailX - 10.6}] -1.75
 
 # A gates from the top pads, B gates from the bottom pads
 foreach {first last} {1 2 7 8} {
@@ -123,10 +124,10 @@ rect metal1 [expr {[pairStrip 10] - 0.55}] 0.95 [expr {[pairStrip 10] + 0.115}] 
 # ------------------------------------------------------------------------------
 # Tail
 # ------------------------------------------------------------------------------
-via1 [expr {$tailX - 8.145}] 0
-rect metal1 [expr {$tailX + 8.03}] -0.2 [expr {$tailX + 8.83}] 0.2
-pin vdd metal1 [expr {$tailX + 8.6}] -1.405 [expr {$tailX + 8.83}] 1.405
-pin vg metal1 [expr {$tailX - 7.98}] 0.805 [expr {$tailX + 7.98}] 1.035
+via1 [expr {$tailX - 10.145}] 0
+rect metal1 [expr {$tailX + 10.03}] -0.2 [expr {$tailX + 10.83}] 0.2
+pin vdd metal1 [expr {$tailX + 10.6}] -2.055 [expr {$tailX + 10.83}] 2.055
+pin vg metal1 [expr {$tailX - 9.98}] 1.455 [expr {$tailX + 9.98}] 1.685
 
 # ------------------------------------------------------------------------------
 # Mirror load
@@ -172,6 +173,24 @@ via1 -10.145 $pdY
 via1  10.145 $pdY
 rect metal1 -10.83 [expr {$pdY - 0.2}] -10.03 [expr {$pdY + 0.2}]
 pin pd metal1 -9.98 [expr {$pdY - 0.64}] 9.98 [expr {$pdY - 0.41}]
+
+# ------------------------------------------------------------------------------
+# Release clamp
+# ------------------------------------------------------------------------------
+# source to the tail line, drain to the tail's vdd ring, gate to out
+set clampS [expr {$tailX - 0.645}]
+set clampD [expr {$tailX + 0.645}]
+via1 $clampS $loadY
+rect metal2 [expr {$clampS - 0.16}] -3.15 [expr {$clampS + 0.16}] $loadY
+rect metal2 [expr {$tailX - 10.145 - 0.16}] -3.15 [expr {$clampS + 0.16}] -2.85
+rect metal2 [expr {$tailX - 10.145 - 0.16}] -3.15 [expr {$tailX - 10.145 + 0.16}] 0.15
+via1 $clampD $loadY
+rect metal2 [expr {$clampD - 0.16}] [expr {$loadY - 0.15}] [expr {$tailX + 10.715 + 0.16}] [expr {$loadY + 0.15}]
+rect metal2 [expr {$tailX + 10.715 - 0.16}] $loadY [expr {$tailX + 10.715 + 0.16}] -1.8
+via1 [expr {$tailX + 10.715}] -1.8
+via1 $tailX [expr {$loadY - 0.485}]
+rect metal2 9.96 [expr {$loadY - 0.635}] [expr {$tailX + 0.16}] [expr {$loadY - 0.335}]
+rect metal2 9.96 [expr {$loadY - 0.635}] 10.33 $loadY
 
 # ------------------------------------------------------------------------------
 # Links between rows
