@@ -14,6 +14,13 @@ The first circuit and the layout plan were reviewed a second time, on the
 schematic at the three corners, at six crossing corners and under power-down
 stress. Those findings are rows R11 to R18 in section 3.
 
+With the specification met on four extracted leaves, the landed design was
+read and rerun once more, and the plan beyond the specification (release and
+supply rejection, the drawn distribution, the trim mode and the macro) was
+reviewed against it. Those findings are rows R19 to R30 in section 4. Rows
+R24, R26 to R28 and R30 belong to the trim mode and the macro, which are not
+built yet, and stay listed in signoff/pending until they are.
+
 2. Findings
 ===========
 
@@ -193,7 +200,86 @@ the row, check or run that covers each.
        have shifted every output copy and gm*R without the schematic showing
        it.
      - major
-     - The core mains, the four sources and the sink feeder are all two
-       2.5 um fingers in the schematic and in the layout. The sink mains
+     - The core mains, the four sources and the sink feeder are all built
+       from one finger in the schematic and in the layout (two 2.5 um
+       fingers at first, four 2 um fingers since R29). The sink mains
        keep one 6 um finger each, like the sink reference.
      - gmr and top at every corner on the extracted leaves.
+
+4. Findings on the drawn leaves and the plan beyond the specification
+=====================================================================
+
+The table lists the findings that the release repair, the supply rejection
+and the mismatch margin answer, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - At pd release and after a 10 us ramp vg falls about 1.3 V in a
+       microsecond while the nets between the long mains and their
+       cascodes float. feed_mid and src_mid0 reached 5.6 V below vss at
+       ff_hot, sense3 3.7 V below and the pull-down stack 4.3 V above vdd.
+       The rail rows watched only seven nets.
+     - major
+     - Every such net is kept defined: release clamps from vdd gated by vgn
+       on the PMOS mains' drains and the OTA tail, diode clamps to pd on the
+       sink mains' drains, the start-up sense below its lvt switch, a
+       four-device pull-down with a MIM on each inner net, and a smaller
+       injector block switch (failure notes 8.1 to 8.7).
+     - rail_excursion_ramp, rail_excursion_pd and rail_excursion_pulse over
+       every inner net of the five leaves and every junction, at every
+       corner and both ramps.
+   * - R20
+     - The OTA input pair's n-well was the tail net, which sits near 0.1 V
+       at release while the injector lifts vgn to about 1 V, so the p+
+       drains on vgn were 0.85 V forward of their well at ss_cold.
+     - major
+     - The input pair's n-well is on vdd. The tail gets a release clamp,
+       because it lost the well's capacitance.
+     - The same rows, which judge every p+ node against its own n-well and
+       every n+ node against its own p-well, M2's isolated well included.
+       gb_ota's offset row.
+   * - R21
+     - The vcn bypass capacitor returned to vdd, so above the level-shift
+       pole every sink followed the supply, 1.56 uA per volt at 400 kHz.
+     - major
+     - The capacitor returns to vss.
+     - supply_rejection at every corner (psrr bench, 100 Hz to 10 MHz).
+   * - R22
+     - make sim stopped at once on a fresh clone, because the layouts it
+       simulates were not built.
+     - minor
+     - The simulation targets build the layouts first.
+     - CI runs make sim on its clean checkout before make check.
+   * - R23
+     - line_sensitivity compared only 1.62 and 1.98 V and missed a steeper
+       slope between 1.62 and 1.71 V at ff_hot.
+     - minor
+     - The row takes the worst slope between neighbouring points of a
+       five-point supply sweep.
+     - line at every corner.
+   * - R25
+     - Three comments disagreed with the devices (the pull-down current,
+       the sink main Vds, the feeder cascode's Vsg), and the core mirror
+       mains had no end dummies.
+     - minor
+     - The comments give the simulated values, and the redrawn gb_core has
+       an end dummy at each end of the mains' row.
+     - Reading of the cells, and gb_core's mirror_ratio row.
+   * - R29
+     - Doubling the mains at the same W/L would need L = 22.6 um, past the
+       pfet_01v8 model's 20.2 um. At 8/20 the mains' Vsg falls by about
+       45 mV and the OTA tail and start-up sense on vg would lose a quarter
+       of their current.
+     - major
+     - The mains are 8/20 in four 2 um fingers. The OTA tail is 2.5/20
+       (0.30 uA at tt) and the start-up sense was resized with the
+       pull-down (failure note 8.6).
+     - loop and pdrel at ss_cold, make mismatch-long.

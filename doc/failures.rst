@@ -418,3 +418,90 @@ value kept from one op was gone after the next op, and a later let failed
 with an error while the deck still ran to its end. The block decks now keep
 such values in control variables (set) and the command fails on any error
 line in the ngspice log.
+
+8. Release and supply rejection
+===============================
+
+8.1 Inner nets driven past the rails at release
+-----------------------------------------------
+
+The rail rows watched seven named nets. A probe that saved every net of the
+four extracted leaves and the gb_dist schematic (ramp and pdrel benches,
+before the repair) showed that the nets between each long main and its
+cascode float while vg falls, and that the mains' channel charge drove them
+far past the rails. The worst excursions were these.
+
+=====================  =================================  ================================
+Net                    ff_hot                             ss_cold
+=====================  =================================  ================================
+feed_mid, src_mid0..3  5.63 V below vss (pdrel)           3.48 V below vss (pdrel)
+sense3                 3.73 V below vss (pdrel)           2.54 V below vss (pdrel)
+pull1..pull5           4.25 V above vdd (pdrel ramp-up)   4.06 V above vdd (pdrel ramp-up)
+snk_mid0..7            0.36 V above vdd (10 us ramp)      1.52 V above vdd (10 us ramp)
+sa, sb                 0.45 V below vss (sa, 10 us ramp)  0.99 V below vss (sb, pdrel)
+=====================  =================================  ================================
+
+A 20 fF capacitor on each net of the start-up stacks held them within
+0.18 V, which places the cause on femtofarad nets under the models' channel
+charge. The repair keeps each of these nets defined: a release clamp
+(nfet_01v8_lvt 0.42/1 from vdd, gate on vgn) on every PMOS main's drain and
+on the OTA tail, a diode clamp to pd on every sink main's drain, the sense
+device moved below its lvt switch so that the switch holds their common net
+at vdd_su, a four-device pull-down with a 5 x 5 um MIM on each inner net, and
+a smaller injector block switch. The figures after the repair are in the
+datasheet, from the rail rows over every inner net and every junction.
+
+8.2 Diode clamps conducted in power-down
+----------------------------------------
+
+The first clamps were pfet diodes from vdd on the PMOS mains' drains and
+nfet diodes to vss on the sink mains' drains. In power-down the cascodes are
+on, so both conducted through the cascodes into the outputs, and the pfet
+diode on the sense net fought the pull-down, which cut the injector current
+to 1.43 uA at ff_hot. A clamp must be off in power-down and in operation and
+on only while the node is far from its operating level. The PMOS-side clamps
+now take their gate from vgn and the sink-side diodes return to pd.
+
+8.3 Clamps on pdb latched the core
+----------------------------------
+
+Clamps from vdd with their gate on pdb were next. At ff_hot the clamps on sa
+and sb fed vg through the cascodes, held vg at 0.85 V, and the pull-down on
+vg then held the injector on: the top bench settled at 3.9 uA a sink with
+770 nA into vdd_su. With the gate on vgn a clamp can only conduct while its
+net is within a threshold of vss, so it cannot hold vg up.
+
+8.4 A tail clamp that conducted in operation
+--------------------------------------------
+
+The OTA tail sits 0.94 V below vdd at tt, so a clamp from vdd on pdb
+conducted into the tail in operation, the tail current rose, and the loop
+fell into a relaxation oscillation of about 50 us at tt and ff_hot (phase
+margin 25.8 deg at ff_hot). The tail clamp is gated by the OTA output (vgn)
+like the mains' clamps.
+
+8.5 OTA tail lost its well capacitance
+--------------------------------------
+
+With the input pair's n-well moved from the tail to vdd, the tail net lost
+the well's capacitance and fell 1.0 to 1.6 V below vss at release. The tail
+clamp above holds it within the rails.
+
+8.6 Pull-down margin with three devices
+---------------------------------------
+
+A pull-down of three 0.5/20 devices with a 0.6/20 sense drew 47 nA at
+ff_hot and 66 nA at ff, 85 C, 1.98 V with res high, where the sense could
+deliver only about 75 nA. Four devices and a 0.8/20 sense give 35 nA and
+49 nA there, with the sense at about twice the pull-down. The four-device
+stack reaches 247 mV below vss at ss_cold against 208 mV with three, both
+inside the 300 mV row (schematic).
+
+8.7 Injector block below the injector
+-------------------------------------
+
+Moving the block switch below the injector, so that feed would sit on the
+injector's drain, made feed fall 1.45 V below vss at pd assertion at ff_hot,
+because kick falls and the injector turns on while the block turns off. The
+block stays above the injector and is 0.42/0.35 in place of 1/0.5, which
+keeps the lift of feed at pd assertion within the rails.
