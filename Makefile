@@ -45,12 +45,12 @@ pending:
 
 # shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ss_cold_rlow,ff_hot_low,ff_hot_rhigh,sf_cold_low,fs_hot_low,ss_hot_low
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml top gmr comp loop pdrel --corner $(CROSSINGS) \
 		--samples 0 --out build/crossings
 
 # 300 mismatch samples of the top bench at tt, outside CI
-mismatch-long:
+mismatch-long: layout
 	signoff sim $(CONFIG) top --corner tt --samples 300 --out build/mismatch
 	$(PYTHON) benches/measure.py spread build/mismatch/spec/top/tt_sample_*/post.log
 

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Tail and input pair
 * ------------------------------------------------------------------------------
-xtail   tail vg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 0.3 uA at tt, 0.1 V/us on Cc at ss_cold
+xtail   tail vg   vdd  vdd  sky130_fd_pr__pfet_01v8     w=3   l=20 ad=0.87  as=0.87  pd=6.58 ps=6.58  $ 0.34 uA at tt, 0.1 V/us on Cc at ss_cold
 xinp    mir  inp  tail vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ weak inversion at 0.15 uA, AABBBBAA, n-well on vdd
 xinn    out  inn  tail vdd  sky130_fd_pr__pfet_01v8_lvt w=8   l=1  nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 

@@ -78,7 +78,7 @@ place xpair sky130_fd_pr__pfet_01v8_lvt 0 $pairY \
 place xload sky130_fd_pr__nfet_01v8_lvt 0 $loadY \
     {w 2.5 l 2 nf 10 viagl 100 viagr 100}
 place xtail sky130_fd_pr__pfet_01v8 $tailX $pairY \
-    {w 2.5 l 20 nf 1 viagl 100 viagr 100}
+    {w 3 l 20 nf 1 viagl 100 viagr 100}
 place xpdout sky130_fd_pr__nfet_01v8 0 $pdY \
     {w 0.5 l 20 nf 1 viagl 100 viagr 100}
 place xclamp sky130_fd_pr__nfet_01v8_lvt $tailX $loadY \
@@ -126,8 +126,8 @@ rect metal1 [expr {[pairStrip 10] - 0.55}] 0.95 [expr {[pairStrip 10] + 0.115}] 
 # ------------------------------------------------------------------------------
 via1 [expr {$tailX - 10.145}] 0
 rect metal1 [expr {$tailX + 10.03}] -0.2 [expr {$tailX + 10.83}] 0.2
-pin vdd metal1 [expr {$tailX + 10.6}] -2.055 [expr {$tailX + 10.83}] 2.055
-pin vg metal1 [expr {$tailX - 9.98}] 1.455 [expr {$tailX + 9.98}] 1.685
+pin vdd metal1 [expr {$tailX + 10.6}] -2.305 [expr {$tailX + 10.83}] 2.305
+pin vg metal1 [expr {$tailX - 9.98}] 1.705 [expr {$tailX + 9.98}] 1.935
 
 # ------------------------------------------------------------------------------
 # Mirror load
