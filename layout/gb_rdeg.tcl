@@ -85,6 +85,15 @@ strap 5 bottom
 strap 6 top
 strap 7 bottom
 
+# Name the links n1 to n7 as in the schematic, because LVS merges the series
+# units and extraction would otherwise name them by position.
+foreach index {1 2 3 4 5 6 7} side {bottom top bottom top bottom top bottom} {
+    set x [expr {([unit_x $index] + [unit_x [expr {$index + 1}]]) / 2.0}]
+    set y [expr {$cy + ($side eq "top" ? 1 : -1) * ($head_in + $head_out) / 2.0}]
+    box ${x}um ${y}um ${x}um ${y}um
+    label n$index c metal1
+}
+
 # ------------------------------------------------------------------------------
 # End dummies and vss
 # ------------------------------------------------------------------------------
