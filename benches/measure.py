@@ -9,17 +9,25 @@ parse, so a broken run can never print a figure.
 """
 
 import argparse
+import glob
 import math
 import os
+import re
 import sys
 
 import numpy as np
 from scipy import stats
 
 SINKS = [f"isnk{index}" for index in range(8)]
-RAIL_NODES = ["da", "vg", "vgn", "vcp", "vcn", "vr", "kick"]
 SOURCES = [f"isrc{index}" for index in range(4)]
 OUTPUTS = SINKS + SOURCES
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(ROOT, "cells")
+FIXTURE = os.path.join(ROOT, "benches", "fixture.spice")
+TOP_CELL = "granite_bias"
+NETS_FILE = "benches/nets.spice"
+GROUND = "0"
 
 
 class MeasureError(Exception):
@@ -109,6 +117,240 @@ def read_columns(path, names):
 
 
 # ------------------------------------------------------------------------------
+# Nets and junctions of the IP, from the cell netlists
+# ------------------------------------------------------------------------------
+def spice_statements(path):
+    """(line number, lower-case fields) of each SPICE statement, continuations joined."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    statements = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("$")[0].strip().lower()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+"):
+                if not statements:
+                    raise MeasureError(f"{path}:{number}: continuation of no statement")
+                statements[-1][1].extend(text[1:].split())
+            else:
+                statements.append((number, text.split()))
+    return statements
+
+
+def read_subcircuits(paths):
+    """Ports and element statements of every .subckt in the files."""
+    cells = {}
+    for path in paths:
+        current = None
+        for number, fields in spice_statements(path):
+            where = f"{os.path.basename(path)}:{number}"
+            if fields[0] == ".subckt":
+                if current is not None:
+                    raise MeasureError(f"{where}: .subckt inside {current}")
+                current = fields[1]
+                if current in cells:
+                    raise MeasureError(f"{where}: {current} defined twice")
+                cells[current] = {"ports": [field for field in fields[2:] if "=" not in field], "elements": []}
+            elif fields[0] == ".ends":
+                if current is None:
+                    raise MeasureError(f"{where}: .ends outside a subcircuit")
+                current = None
+            elif current is None:
+                raise MeasureError(f"{where}: {fields[0]} outside a subcircuit")
+            elif fields[0][0] in "xcr":
+                cells[current]["elements"].append((where, fields))
+            else:
+                raise MeasureError(f"{where}: {fields[0]} is no element whose nets can be placed")
+        if current is not None:
+            raise MeasureError(f"{path}: {current} has no .ends")
+    return cells
+
+
+def element_nodes(where, fields, cells):
+    """(kind, nodes, model) of an element line: pfet, nfet, cap, res, wire or cell."""
+    if fields[0][0] in "cr":
+        if len(fields) < 4:
+            raise MeasureError(f"{where}: {fields[0]} needs two nodes and a value")
+        return "wire", fields[1:3], None
+    words = [field for field in fields[1:] if "=" not in field]
+    if len(words) < 2:
+        raise MeasureError(f"{where}: {fields[0]} has no nodes")
+    nodes, model = words[:-1], words[-1]
+    if model in cells:
+        kind, count = "cell", len(cells[model]["ports"])
+    elif re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", model):
+        kind, count = model[14] + "fet", 4
+    elif model.startswith("sky130_fd_pr__cap_mim_"):
+        kind, count = "cap", 2
+    elif model.startswith("sky130_fd_pr__res_"):
+        kind, count = "res", 3
+    else:
+        raise MeasureError(f"{where}: {fields[0]} is a {model}, which is neither a cell nor a known kit device")
+    if len(nodes) != count:
+        raise MeasureError(f"{where}: {fields[0]} has {len(nodes)} nodes, a {model} has {count}")
+    return kind, nodes, model
+
+
+def bench_pins(fixture, top, ports):
+    """The bench nets on the top cell's pins, from its one instance in the fixture."""
+    found = []
+    for number, fields in spice_statements(fixture):
+        words = [field for field in fields if "=" not in field]
+        if words[0].startswith("x") and words[-1] == top:
+            found.append((number, words))
+    if len(found) != 1:
+        raise MeasureError(f"{fixture}: {len(found)} instances of {top}, expected one")
+    number, words = found[0]
+    if len(words) - 2 != len(ports):
+        raise MeasureError(f"{fixture}:{number}: {len(words) - 2} nodes on {top}, which has {len(ports)} pins")
+    return words[0], dict(zip(ports, words[1:-1]))
+
+
+class Netlist:
+    """Inner nets and junctions of the IP, named as the bench sees them.
+
+    junctions maps (p, n) to a label, and a junction is forward-biased by
+    v(p) - v(n). An nfet's body that is not the substrate is an isolated
+    p-well, which sits in a deep n-well on its cell's vdd.
+    """
+
+    def __init__(self, cells, top, instance, pins):
+        for pin in ("vdd", "vss"):
+            if pin not in pins:
+                raise MeasureError(f"{top} has no pin {pin}")
+        self.vdd = pins["vdd"]
+        self.substrate = pins["vss"]
+        self.pins = pins
+        self.pin_names = {net: pin for pin, net in pins.items()}
+        self.inner = {}
+        self.junctions = {}
+        self.walk(cells, top, pins, instance + ".", 0)
+
+    def junction(self, p, n, label):
+        if p != n and (p, n) not in self.junctions:
+            self.junctions[p, n] = label
+
+    def walk(self, cells, name, mapping, prefix, depth):
+        if depth > 10:
+            raise MeasureError(f"{name}: cells nest more than ten deep")
+        for where, fields in cells[name]["elements"]:
+            kind, nodes, model = element_nodes(where, fields, cells)
+            nets = []
+            for node in nodes:
+                if node in mapping:
+                    nets.append(mapping[node])
+                elif node in (GROUND, "gnd"):
+                    nets.append(GROUND)
+                else:
+                    nets.append(prefix + node)
+                    self.inner[prefix + node] = None
+            if kind == "cell":
+                self.walk(cells, model, dict(zip(cells[model]["ports"], nets)), prefix + fields[0] + ".", depth + 1)
+            elif kind == "pfet":
+                drain, _, source, body = nets
+                for diffusion in (drain, source):
+                    self.junction(diffusion, body, f"p+ {self.name(diffusion)} in n-well {self.name(body)}")
+                self.junction(self.substrate, body, f"n-well {self.name(body)} in the substrate")
+            elif kind == "nfet":
+                drain, _, source, body = nets
+                well = "p-substrate" if body == self.substrate else "p-well"
+                for diffusion in (drain, source):
+                    self.junction(body, diffusion, f"n+ {self.name(diffusion)} in {well} {self.name(body)}")
+                if body != self.substrate:
+                    if "vdd" not in mapping:
+                        raise MeasureError(f"{where}: {fields[0]} is in an isolated p-well, but {name} has no vdd")
+                    deep = mapping["vdd"]
+                    self.junction(body, deep, f"p-well {self.name(body)} in deep n-well {self.name(deep)}")
+                    self.junction(self.substrate, deep, f"deep n-well {self.name(deep)} in the substrate")
+
+    def name(self, net):
+        """A pin by its name in the top cell, an inner net by its bench name."""
+        return self.pin_names.get(net, net)
+
+    def saved(self):
+        """Every net that the judgement reads, the ground left out."""
+        nets = [self.vdd] + list(self.inner)
+        for p, n in self.junctions:
+            nets += [p, n]
+        return [net for net in dict.fromkeys(nets) if net != GROUND]
+
+
+def ip_netlist(cells=CELLS, fixture=FIXTURE, top=TOP_CELL):
+    subcircuits = read_subcircuits(sorted(glob.glob(os.path.join(cells, "*.spice"))))
+    if top not in subcircuits:
+        raise MeasureError(f"{cells}: no subcircuit {top}")
+    instance, pins = bench_pins(fixture, top, subcircuits[top]["ports"])
+    return Netlist(subcircuits, top, instance, pins)
+
+
+def nets_include(netlist, width=78):
+    """Text of the generated include that names the nets for save and wrdata."""
+    lines = [
+        f"* Generated by 'python3 benches/measure.py nets > {NETS_FILE}' from the cells. Do not edit.",
+        "* " + "-" * 78,
+        "* nets.spice   Nets of the IP for the excursion figure",
+        "* " + "-" * 78,
+        ".control",
+    ]
+    line = "set ip_nets = ("
+    for net in netlist.saved():
+        if len(line) + len(net) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + net
+    lines += [line + " )", ".endc", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Excursion beyond the rails and forward bias of the junctions
+# ------------------------------------------------------------------------------
+def read_net_columns(path, netlist):
+    """Waveforms of every saved net; a net missing or a column that is no net fails."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+    expected = netlist.saved()
+    strangers = [name for name in header if name != "time" and name not in expected]
+    if strangers:
+        raise MeasureError(f"{path}: column {strangers[0]!r} is no net of the cells")
+    missing = [name for name in expected if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column for {', '.join(missing)}, which the cells hold "
+                           f"({NETS_FILE} may need 'python3 benches/measure.py nets')")
+    return read_columns(path, ["time"] + expected)
+
+
+def net_excursions(netlist, waveforms):
+    """Worst rail excursion of an inner net and worst forward bias of a junction.
+
+    waveforms maps the saved nets to voltages against the bench ground on one
+    time axis. Each result is (volts, what); a run that stays inside gives 0
+    and None.
+    """
+    def voltage(net):
+        return 0.0 if net == GROUND else np.asarray(waveforms[net])
+
+    vdd = voltage(netlist.vdd)
+    rail = (0.0, None)
+    for net in netlist.inner:
+        below = np.max(-voltage(net))
+        above = np.max(voltage(net) - vdd)
+        if below > rail[0]:
+            rail = (below, f"{net} below vss")
+        if above > rail[0]:
+            rail = (above, f"{net} above vdd")
+    junction = (0.0, None)
+    for (p, n), label in netlist.junctions.items():
+        forward = np.max(voltage(p) - voltage(n))
+        if forward > junction[0]:
+            junction = (forward, f"{label} forward-biased")
+    return rail, junction
+
+
+# ------------------------------------------------------------------------------
 # Output currents and quiescent current
 # ------------------------------------------------------------------------------
 def output_summary(values):
@@ -188,29 +430,6 @@ def settle_time(time, currents, event, band=0.02, final_span=10e-6, alive=0.1e-6
             last = np.nonzero(after)[0][-1]
             latest = max(latest, time[last + 1])
     return latest - event, True
-
-
-# ------------------------------------------------------------------------------
-# Excursion beyond the rails
-# ------------------------------------------------------------------------------
-def rail_excursion(supply, nodes):
-    """Worst excursion of any node above the supply or below vss, in volts.
-
-    supply is the vdd waveform and nodes maps names to waveforms on the same
-    time axis, all against vss. Returns (volts, node, side); a run that stays
-    inside both rails gives 0 with node None.
-    """
-    supply = np.asarray(supply)
-    worst, where, side = 0.0, None, None
-    for name, voltage in nodes.items():
-        voltage = np.asarray(voltage)
-        above = np.max(voltage - supply)
-        below = np.max(-voltage)
-        if above > worst:
-            worst, where, side = above, name, "above vdd"
-        if below > worst:
-            worst, where, side = below, name, "below vss"
-    return worst, where, side
 
 
 # ------------------------------------------------------------------------------
@@ -311,11 +530,20 @@ def run_settle(arguments):
     print(f"settle_us = {seconds * 1e6:.4g}")
     print(f"startup_na = {startup * 1e9:.4g}")
     if arguments.rails:
-        rails = read_columns(arguments.rails, ["time", "supply"] + RAIL_NODES)
-        volts, node, side = rail_excursion(rails["supply"], {name: rails[name] for name in RAIL_NODES})
-        if node:
-            print(f"worst excursion: {node} {volts * 1e3:.4g} mV {side}")
-        print(f"rail_excursion_mv = {volts * 1e3:.4g}")
+        netlist = ip_netlist()
+        rail, junction = net_excursions(netlist, read_net_columns(arguments.rails, netlist))
+        print(f"worst inner net: {describe_excursion(rail, 'every inner net within the rails')}")
+        print(f"worst junction: {describe_excursion(junction, 'no junction forward-biased')}")
+        print(f"rail_excursion_mv = {max(rail[0], junction[0]) * 1e3:.4g}")
+
+
+def describe_excursion(worst, clean):
+    volts, what = worst
+    return f"{what}, {volts * 1e3:.4g} mV" if what else clean
+
+
+def run_nets(arguments):
+    sys.stdout.write(nets_include(ip_netlist()))
 
 
 def run_line(arguments):
@@ -342,8 +570,10 @@ def main(argv=None):
     when = settle.add_mutually_exclusive_group(required=True)
     when.add_argument("--event", type=float, help="event time in seconds")
     when.add_argument("--event-file", help="file with a line 'event SECONDS'")
-    settle.add_argument("--rails", help="wrdata file of the supply and the inner nodes")
+    settle.add_argument("--rails", help="wrdata file of the nets that nets.spice names")
     settle.set_defaults(action=run_settle)
+    nets = commands.add_parser("nets", help=f"text of {NETS_FILE}, from the cells")
+    nets.set_defaults(action=run_nets)
     line = commands.add_parser("line", help="output change over the supply range")
     line.add_argument("file")
     line.set_defaults(action=run_line)

@@ -6,6 +6,9 @@
 * current and leaves its average a few nA off.
 .options method=gear
 
+* every net of the IP, as ip_nets
+.include nets.spice
+
 * event and stop times for the control section
 vmark_event mark_event 0 {tevent}
 vmark_stop  mark_stop  0 {tstop}
@@ -15,8 +18,7 @@ vmark_stop  mark_stop  0 {tstop}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save mark_event mark_stop vdd vvdd_meter#branch vsu_meter#branch
-+ xdut.da xdut.vg xdut.vgn xdut.vcp xdut.vr xdut.xdist.vcn xdut.xstartup.kick
+save mark_event mark_stop vvdd_meter#branch vsu_meter#branch $ip_nets
 + v.xl_isnk0.vmeter#branch v.xl_isnk1.vmeter#branch v.xl_isnk2.vmeter#branch
 + v.xl_isnk3.vmeter#branch v.xl_isnk4.vmeter#branch v.xl_isnk5.vmeter#branch
 + v.xl_isnk6.vmeter#branch v.xl_isnk7.vmeter#branch v.xl_isrc0.vmeter#branch
@@ -43,16 +45,8 @@ let ivdd_su = i(vsu_meter)
 wrdata settle.txt isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 ivdd_su
 echo "event $&tevent" > event.txt
 
-* inner nodes against the rails
-let supply = v(vdd)
-let da = v(xdut.da)
-let vg = v(xdut.vg)
-let vgn = v(xdut.vgn)
-let vcp = v(xdut.vcp)
-let vcn = v(xdut.xdist.vcn)
-let vr = v(xdut.vr)
-let kick = v(xdut.xstartup.kick)
-wrdata rails.txt supply da vg vgn vcp vcn vr kick
+* every net of the IP for the rails and junctions
+wrdata rails.txt $ip_nets
 
 * cascode gates at the end
 meas tran vcp_v find v(xdut.vcp) at=$&tread >> meas.log

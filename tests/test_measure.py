@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_measure.py   Known answers for the bench measurements
 # ------------------------------------------------------------------------------
+import glob
 import math
 import os
 import sys
@@ -13,6 +14,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import measure  # noqa: E402
 
+ROOT = os.path.join(HERE, "..")
 CASES = os.path.join(HERE, "cases")
 
 
@@ -257,60 +259,240 @@ def test_settle_command_without_event_line_fails(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------------------
-# Excursion beyond the rails
+# Nets and junctions from the cells
 # ------------------------------------------------------------------------------
-def rails(**changes):
-    supply = np.full(50, 1.8)
-    nodes = {name: np.full(50, 0.5) for name in measure.RAIL_NODES}
-    nodes.update(changes)
-    return supply, nodes
+NETLIST = measure.ip_netlist()
 
 
-def test_nodes_inside_the_rails_give_zero():
-    supply, nodes = rails()
-    assert measure.rail_excursion(supply, nodes) == (0.0, None, None)
+@pytest.mark.parametrize("net", ["xdut.vr", "xdut.xcore.sa", "xdut.xdist.snk_mid3", "xdut.xstartup.pull2",
+                                 "xdut.xrdeg.n4", "xdut.xota.tail", "xdut.xdist.vcn", "xdut.xstartup.kick"])
+def test_inner_nets_of_every_leaf(net):
+    assert net in NETLIST.inner
 
 
-def test_excursion_above_the_supply_at_that_instant():
+@pytest.mark.parametrize("net", ["vdd_pin", "0", "vdd_su", "pd", "isnk0", "isrc3"])
+def test_pins_and_outputs_are_not_inner(net):
+    assert net not in NETLIST.inner
+
+
+def test_bench_names_of_the_rails():
+    assert (NETLIST.vdd, NETLIST.substrate) == ("vdd_pin", "0")
+
+
+@pytest.mark.parametrize("p, n", [
+    ("xdut.vr", "vdd_pin"),            # M2's p-well in its deep n-well
+    ("xdut.vr", "xdut.vg"),            # M2's drain in its own p-well
+    ("0", "xdut.vr"),                  # the kick clamp's source in the substrate
+    ("0", "isnk5"),                    # a sink output
+    ("isrc2", "vdd_pin"),              # a source output
+    ("xdut.xstartup.sense", "vdd_su"),  # p+ in the start-up n-well
+    ("0", "xdut.xstartup.pull1"),
+])
+def test_junctions_of_the_cells(p, n):
+    assert (p, n) in NETLIST.junctions
+
+
+def test_no_junction_on_resistor_or_capacitor_nets():
+    # the resistor chain and the pull-down MIMs add nets but no diffusion
+    assert not any("xrdeg" in p + n for p, n in NETLIST.junctions)
+    assert ("0", "xdut.xstartup.pull1") in NETLIST.junctions
+
+
+def test_generated_include_is_current():
+    with open(os.path.join(ROOT, measure.NETS_FILE)) as handle:
+        assert handle.read() == measure.nets_include(NETLIST)
+
+
+def test_include_names_every_saved_net_once():
+    text = measure.nets_include(NETLIST)
+    words = text.split("( ", 1)[1].split(" )", 1)[0].replace("\n+", " ").split()
+    assert words == NETLIST.saved()
+    assert len(set(words)) == len(words)
+    assert "0" not in words
+
+
+def copy_cells(tmp_path, cell, extra):
+    """The cells in tmp_path, with extra lines before the .ends of cell."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for path in glob.glob(os.path.join(ROOT, "cells", "*.spice")):
+        text = open(path).read()
+        if os.path.basename(path) == f"{cell}.spice":
+            text = text.replace(f".ends {cell}", extra + f"\n.ends {cell}")
+        (folder / os.path.basename(path)).write_text(text)
+    return str(folder)
+
+
+def test_a_net_added_to_a_cell_is_judged(tmp_path):
+    cells = copy_cells(tmp_path, "gb_ota", "xspare spare out tail vdd sky130_fd_pr__pfet_01v8 w=1 l=1")
+    netlist = measure.ip_netlist(cells=cells)
+    assert "xdut.xota.spare" in netlist.inner
+    assert ("xdut.xota.spare", "vdd_pin") in netlist.junctions
+    assert "xdut.xota.spare" in netlist.saved()
+
+
+@pytest.mark.parametrize("line", ["xd1 tail vss sky130_fd_pr__diode_pw2nd_05v5 area=1",
+                                  "d1 tail vss diode",
+                                  "xbad tail out vdd sky130_fd_pr__pfet_01v8 w=1 l=1"])
+def test_an_element_that_cannot_be_placed_fails(tmp_path, line):
+    with pytest.raises(measure.MeasureError, match="gb_ota.spice"):
+        measure.ip_netlist(cells=copy_cells(tmp_path, "gb_ota", line))
+
+
+# ------------------------------------------------------------------------------
+# Excursion beyond the rails and forward bias
+# ------------------------------------------------------------------------------
+def quiet_nets(**changes):
+    """Every saved net at mid-supply and both supply pins at 1.8 V."""
+    waves = {net: np.full(50, 0.9) for net in NETLIST.saved()}
+    waves["vdd_pin"] = np.full(50, 1.8)
+    waves["vdd_su"] = np.full(50, 1.8)
+    for name, value in changes.items():
+        waves[name.replace("__", ".")] = np.broadcast_to(np.asarray(value, dtype=float), (50,)).copy()
+    return waves
+
+
+def test_quiet_nets_give_zero():
+    assert measure.net_excursions(NETLIST, quiet_nets()) == ((0.0, None), (0.0, None))
+
+
+def test_inner_net_below_vss():
+    rail, junction = measure.net_excursions(NETLIST, quiet_nets(xdut__xcore__sa=-0.4))
+    assert rail == (pytest.approx(0.4), "xdut.xcore.sa below vss")
+    assert junction == (pytest.approx(0.4), "n+ xdut.xcore.sa in p-substrate vss forward-biased")
+
+
+def test_inner_net_above_vdd_at_that_instant():
     supply = np.linspace(0, 1.8, 50)
-    nodes = {name: np.zeros(50) for name in measure.RAIL_NODES}
-    nodes["da"] = supply + np.where(supply > 1.0, 0.2, 0.0)
-    volts, node, side = measure.rail_excursion(supply, nodes)
-    assert volts == pytest.approx(0.2)
-    assert (node, side) == ("da", "above vdd")
+    waves = {net: supply / 2 for net in NETLIST.saved()}
+    waves.update(vdd_pin=supply, vdd_su=supply)
+    waves["xdut.xdist.vgnd"] = supply + np.where(supply > 1.0, 0.2, 0.0)
+    rail, _ = measure.net_excursions(NETLIST, waves)
+    assert rail == (pytest.approx(0.2), "xdut.xdist.vgnd above vdd")
 
 
-@pytest.mark.parametrize("order", [("kick", "vr"), ("vr", "kick")])
-def test_worst_of_either_side_and_either_node(order):
-    below, above = order
-    supply, nodes = rails(**{below: np.full(50, -0.35), above: np.full(50, 2.0)})
-    volts, node, side = measure.rail_excursion(supply, nodes)
-    assert volts == pytest.approx(0.35)
-    assert (node, side) == (below, "below vss")
+def test_p_plus_above_its_own_well():
+    # sense stays under vdd, but its n-well is vdd_su
+    rail, junction = measure.net_excursions(NETLIST, quiet_nets(vdd_su=1.4, xdut__xstartup__sense=1.8))
+    assert rail == (0.0, None)
+    assert junction == (pytest.approx(0.4), "p+ xdut.xstartup.sense in n-well vdd_su forward-biased")
 
 
-def test_settle_command_prints_the_excursion(tmp_path, capsys):
-    write_settle_file(tmp_path / "settle.txt", [2e-6] * 12)
-    (tmp_path / "event.txt").write_text(f"event {EVENT}\n")
-    columns = [TIME, np.full_like(TIME, 1.8)] + [np.full_like(TIME, 0.4) for _ in measure.RAIL_NODES]
-    columns[2 + measure.RAIL_NODES.index("kick")] = np.where(TIME > EVENT, -0.12, 0.0)
-    np.savetxt(tmp_path / "rails.txt", np.array(columns).T[::10], fmt="%.9e",
-               header=" time supply " + " ".join(measure.RAIL_NODES), comments="")
-    arguments = ["settle", str(tmp_path / "settle.txt"), "--event-file", str(tmp_path / "event.txt"),
-                 "--rails", str(tmp_path / "rails.txt")]
-    assert measure.main(arguments) == 0
-    assert "rail_excursion_mv = 120\n" in capsys.readouterr().out
+def test_n_plus_below_its_own_p_well():
+    # M2's drain inside the rails, but under its p-well on vr
+    rail, junction = measure.net_excursions(NETLIST, quiet_nets(xdut__vr=0.7, xdut__vg=0.3))
+    assert rail == (0.0, None)
+    assert junction == (pytest.approx(0.4), "n+ xdut.vg in p-well xdut.vr forward-biased")
 
 
-def test_rails_file_without_a_node_fails(tmp_path, capsys):
-    write_settle_file(tmp_path / "settle.txt", [2e-6] * 12)
-    (tmp_path / "event.txt").write_text(f"event {EVENT}\n")
-    np.savetxt(tmp_path / "rails.txt", np.ones((20, 3)), header=" time supply da", comments="")
-    arguments = ["settle", str(tmp_path / "settle.txt"), "--event-file", str(tmp_path / "event.txt"),
-                 "--rails", str(tmp_path / "rails.txt")]
-    assert measure.main(arguments) == 1
-    assert "rail_excursion_mv" not in capsys.readouterr().out
+def test_isolated_p_well_above_its_deep_n_well():
+    # M2's drain a little over vdd too, so that its own junctions are not the worst
+    _, junction = measure.net_excursions(NETLIST, quiet_nets(xdut__vr=2.15, xdut__vg=1.9))
+    assert junction == (pytest.approx(0.35), "p-well xdut.vr in deep n-well vdd forward-biased")
 
+
+@pytest.mark.parametrize("output, level, label", [
+    ("isnk3", -0.35, "n+ isnk3 in p-substrate vss"),
+    ("isrc1", 2.15, "p+ isrc1 in n-well vdd"),
+])
+def test_outputs_are_judged_as_junctions_only(output, level, label):
+    rail, junction = measure.net_excursions(NETLIST, quiet_nets(**{output: level}))
+    assert rail == (0.0, None)
+    assert junction == (pytest.approx(0.35), label + " forward-biased")
+
+
+@pytest.mark.parametrize("first, second", [(-0.25, -0.32), (-0.32, -0.25)])
+def test_worst_of_two_inner_nets_in_either_order(first, second):
+    rail, _ = measure.net_excursions(NETLIST, quiet_nets(xdut__xrdeg__n4=first, xdut__xota__tail=second))
+    worst = "xdut.xrdeg.n4" if first < second else "xdut.xota.tail"
+    assert rail == (pytest.approx(0.32), f"{worst} below vss")
+
+
+@pytest.mark.parametrize("kick, well", [(0.4, 0.3), (0.3, 0.4)])
+def test_worst_of_two_junctions_in_either_order(kick, well):
+    # kick over its n-well on vdd_su, and vr over M2's drain vg
+    waves = quiet_nets(vdd_su=1.0, xdut__xstartup__kick=1.0 + kick, xdut__vg=0.1, xdut__vr=0.1 + well)
+    _, junction = measure.net_excursions(NETLIST, waves)
+    if kick > well:
+        assert junction == (pytest.approx(0.4), "p+ xdut.xstartup.kick in n-well vdd_su forward-biased")
+    else:
+        assert junction == (pytest.approx(0.4), "n+ xdut.vg in p-well xdut.vr forward-biased")
+
+
+def test_rail_and_junction_figure_is_the_worse(tmp_path, capsys):
+    write_rails_file(tmp_path, quiet_nets(xdut__xstartup__pull2=-0.21, isnk7=-0.26))
+    assert measure.main(settle_arguments(tmp_path)) == 0
+    printed = capsys.readouterr().out
+    assert "worst inner net: xdut.xstartup.pull2 below vss, 210 mV\n" in printed
+    assert "worst junction: n+ isnk7 in p-substrate vss forward-biased, 260 mV\n" in printed
+    assert "rail_excursion_mv = 260\n" in printed
+
+
+def write_rails_file(folder, waves, names=None, garble=None):
+    names = NETLIST.saved() if names is None else names
+    columns = [TIME[:50]] + [waves[name] for name in names]
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in np.array(columns).T]
+    if garble is not None:
+        rows[garble] = rows[garble].replace("e", "x", 1)
+    (folder / "rails.txt").write_text(" time " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def settle_arguments(folder):
+    write_settle_file(folder / "settle.txt", [2e-6] * 12)
+    (folder / "event.txt").write_text(f"event {EVENT}\n")
+    return ["settle", str(folder / "settle.txt"), "--event-file", str(folder / "event.txt"),
+            "--rails", str(folder / "rails.txt")]
+
+
+def test_settle_command_prints_a_node_below_vss(tmp_path, capsys):
+    write_rails_file(tmp_path, quiet_nets(xdut__xcore__sa=-0.4))
+    assert measure.main(settle_arguments(tmp_path)) == 0
+    printed = capsys.readouterr().out
+    assert "worst inner net: xdut.xcore.sa below vss, 400 mV\n" in printed
+    assert "rail_excursion_mv = 400\n" in printed
+
+
+def test_settle_command_of_quiet_nets(tmp_path, capsys):
+    write_rails_file(tmp_path, quiet_nets())
+    assert measure.main(settle_arguments(tmp_path)) == 0
+    printed = capsys.readouterr().out
+    assert "every inner net within the rails" in printed
+    assert "rail_excursion_mv = 0\n" in printed
+
+
+@pytest.mark.parametrize("missing", ["xdut.xdist.snk_mid3", "vdd_su", "isrc0", "vdd_pin"])
+def test_rails_file_without_a_net_fails(tmp_path, capsys, missing):
+    write_rails_file(tmp_path, quiet_nets(), names=[name for name in NETLIST.saved() if name != missing])
+    assert measure.main(settle_arguments(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert "rail_excursion_mv" not in captured.out
+    assert missing in captured.err
+
+
+def test_rails_file_with_a_net_the_cells_lack_fails(tmp_path, capsys):
+    waves = quiet_nets()
+    waves["xdut.xcore.sc"] = np.full(50, 0.9)
+    write_rails_file(tmp_path, waves, names=NETLIST.saved() + ["xdut.xcore.sc"])
+    assert measure.main(settle_arguments(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert "rail_excursion_mv" not in captured.out
+    assert "xdut.xcore.sc" in captured.err
+
+
+def test_rails_file_with_a_garbled_value_fails(tmp_path, capsys):
+    write_rails_file(tmp_path, quiet_nets(), garble=17)
+    assert measure.main(settle_arguments(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert "rail_excursion_mv" not in captured.out
+    assert "does not parse" in captured.err
+
+
+def test_rails_data_without_a_net_added_to_the_cells_fails(tmp_path):
+    cells = copy_cells(tmp_path, "gb_rdeg", "xr9 n7 spare vss sky130_fd_pr__res_high_po w=1.41 l=27.6")
+    netlist = measure.ip_netlist(cells=cells)
+    write_rails_file(tmp_path, quiet_nets())
+    with pytest.raises(measure.MeasureError, match="xdut.xrdeg.spare"):
+        measure.read_net_columns(str(tmp_path / "rails.txt"), netlist)
 
 # ------------------------------------------------------------------------------
 # Mismatch spread
