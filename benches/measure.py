@@ -72,6 +72,15 @@ def split_figure_line(path, number, line):
     return name, text
 
 
+def split_printed_line(path, number, line):
+    if not line.strip():
+        return None
+    if " = " not in line:
+        raise MeasureError(f"{path}:{number}: expected 'name = value', got {line.strip()!r}")
+    name, _, text = line.strip().partition(" = ")
+    return name, text
+
+
 def read_values(path):
     """Read `name value` lines into a dict, refusing repeats and garbage."""
     values = {}
@@ -380,21 +389,62 @@ def output_summary(values):
 # ------------------------------------------------------------------------------
 # Line sensitivity
 # ------------------------------------------------------------------------------
-def line_sensitivity(values):
-    """Worst output change between the two supplies, percent of its mean per volt."""
-    for name in ["vlow", "vhigh"] + [f"{end}_{output}" for end in ("low", "high") for output in OUTPUTS]:
-        if name not in values:
-            raise MeasureError(f"missing: {name}")
-    span = values["vhigh"] - values["vlow"]
-    if span <= 0:
-        raise MeasureError(f"supply span {span:g} V is not positive")
-    worst = 0.0
+LINE_RANGE = (1.62, 1.98)
+LINE_POINTS = 5
+
+
+def read_line_points(path):
+    """Read the line bench's print lines into {output: {supply: current}}.
+
+    A line `supply = V` opens a supply point, and each `i_OUTPUT = A` below it
+    belongs to that point.
+    """
+    points = {}
+    supply = None
+    for number, name, value in read_pairs(path, split_printed_line):
+        if name == "supply":
+            supply = value
+            continue
+        output = name[2:] if name.startswith("i_") else None
+        if output not in OUTPUTS:
+            raise MeasureError(f"{path}:{number}: {name} is no output current")
+        if supply is None:
+            raise MeasureError(f"{path}:{number}: {name} before any supply")
+        if supply in points.setdefault(output, {}):
+            raise MeasureError(f"{path}:{number}: {output} at {supply:g} V given twice")
+        points[output][supply] = value
+    return points
+
+
+def line_sensitivity(points):
+    """Worst output change between adjacent supplies, percent of their mean per volt.
+
+    points maps each output to {supply: current}. Returns (percent per volt,
+    output, lower supply, upper supply).
+    """
+    missing = [output for output in OUTPUTS if output not in points]
+    if missing:
+        raise MeasureError("missing: " + ", ".join(missing))
+    supplies = sorted(set().union(*(points[output] for output in OUTPUTS)))
+    if len(supplies) < LINE_POINTS:
+        raise MeasureError(f"{len(supplies)} supplies, fewer than {LINE_POINTS}")
+    if supplies[0] > LINE_RANGE[0] + 1e-9 or supplies[-1] < LINE_RANGE[1] - 1e-9:
+        raise MeasureError(f"supplies {supplies[0]:g} to {supplies[-1]:g} V do not span "
+                           f"{LINE_RANGE[0]:g} to {LINE_RANGE[1]:g} V")
+    worst = (0.0, None, None, None)
     for output in OUTPUTS:
-        low, high = values[f"low_{output}"], values[f"high_{output}"]
-        if low <= 0 or high <= 0:
-            raise MeasureError(f"{output} is not delivering ({low:g} A, {high:g} A)")
-        change = abs(high - low) / ((high + low) / 2) / span * 100
-        worst = max(worst, change)
+        absent = [supply for supply in supplies if supply not in points[output]]
+        if absent:
+            raise MeasureError(f"missing: {output} at {absent[0]:g} V")
+        currents = [points[output][supply] for supply in supplies]
+        if min(currents) <= 0:
+            raise MeasureError(f"{output} is not delivering ({min(currents):g} A)")
+        for index in range(len(supplies) - 1):
+            low, high = currents[index], currents[index + 1]
+            span = supplies[index + 1] - supplies[index]
+            change = abs(high - low) / ((high + low) / 2) / span * 100
+            if change > worst[0]:
+                worst = (change, output, supplies[index], supplies[index + 1])
     return worst
 
 
@@ -547,7 +597,10 @@ def run_nets(arguments):
 
 
 def run_line(arguments):
-    print(f"sens_pct_per_v = {line_sensitivity(read_values(arguments.file)):.4g}")
+    change, output, low, high = line_sensitivity(read_line_points(arguments.file))
+    if output:
+        print(f"worst output: {output} from {low:g} to {high:g} V")
+    print(f"sens_pct_per_v = {change:.4g}")
 
 
 def run_loop(arguments):

@@ -553,34 +553,94 @@ def test_spread_command_fails_on_a_missing_output(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 # Line sensitivity
 # ------------------------------------------------------------------------------
-def line_values(**changes):
-    values = {"vlow": 1.62, "vhigh": 1.98}
-    for output in measure.OUTPUTS:
-        values[f"low_{output}"] = 1.0e-6
-        values[f"high_{output}"] = 1.0e-6
-    values.update(changes)
-    return values
+SUPPLIES = [1.62, 1.71, 1.80, 1.89, 1.98]
 
 
-def test_line_sensitivity_known_answer():
-    values = line_values(low_isrc2=0.99e-6, high_isrc2=1.01e-6)
-    assert measure.line_sensitivity(values) == pytest.approx(2 / 0.36, rel=1e-9)
+def line_points(**changes):
+    """Every output at 1 uA at the five supplies; changes give an output's five currents."""
+    points = {output: {supply: 1.0e-6 for supply in SUPPLIES} for output in measure.OUTPUTS}
+    for output, currents in changes.items():
+        points[output] = dict(zip(SUPPLIES, currents))
+    return points
 
 
-@pytest.mark.parametrize("low, high", [(0.995e-6, 1.0e-6), (1.0e-6, 0.995e-6)])
-def test_line_sensitivity_of_either_sign(low, high):
-    values = line_values(low_isnk6=low, high_isnk6=high, low_isnk1=0.999e-6)
-    expected = 0.005 / 0.9975 / 0.36 * 100
-    assert measure.line_sensitivity(values) == pytest.approx(expected, rel=1e-6)
+def test_line_kink_that_the_end_points_miss():
+    change, output, low, high = measure.line_sensitivity(measure.read_line_points(case("line_kink.txt")))
+    assert change == pytest.approx(0.009 / 1.0045 / 0.09 * 100, rel=1e-6)
+    assert (output, low, high) == ("isrc2", 1.71, 1.80)
 
 
-def test_line_sensitivity_missing_output_fails():
-    values = line_values()
-    del values["high_isrc3"]
-    with pytest.raises(measure.MeasureError, match="high_isrc3"):
-        measure.line_sensitivity(values)
+def test_line_steady_slope():
+    currents = [1.0e-6 * (1 + 0.004 * (supply - 1.8)) for supply in SUPPLIES]
+    change, _, _, _ = measure.line_sensitivity(line_points(isnk2=currents))
+    assert change == pytest.approx(0.4, rel=2e-3)
 
 
-def test_line_sensitivity_dead_output_fails():
+@pytest.mark.parametrize("first, second", [(0.003, 0.005), (0.005, 0.003)])
+def test_line_worst_of_two_outputs_in_either_order(first, second):
+    points = line_points(isnk1=[1e-6, 1e-6, 1e-6 * (1 + first), 1e-6 * (1 + first), 1e-6 * (1 + first)],
+                         isrc3=[1e-6, 1e-6, 1e-6, 1e-6 * (1 + second), 1e-6 * (1 + second)])
+    change, output, low, high = measure.line_sensitivity(points)
+    assert change == pytest.approx(0.005 / (1 + 0.0025) / 0.09 * 100, rel=1e-9)
+    assert (output, low, high) == (("isrc3", 1.80, 1.89) if second > first else ("isnk1", 1.71, 1.80))
+
+
+@pytest.mark.parametrize("step", [0.006e-6, -0.006e-6])
+def test_line_change_of_either_sign(step):
+    currents = [1e-6, 1e-6, 1e-6, 1e-6 + step, 1e-6 + step]
+    change, _, _, _ = measure.line_sensitivity(line_points(isnk6=currents))
+    assert change == pytest.approx(abs(step) / (1e-6 + step / 2) / 0.09 * 100, rel=1e-9)
+
+
+def test_line_missing_point_fails():
+    with pytest.raises(measure.MeasureError, match="isnk6 at 1.89 V"):
+        measure.line_sensitivity(measure.read_line_points(case("line_missing_point.txt")))
+
+
+def test_line_missing_output_fails():
+    points = line_points()
+    del points["isrc3"]
+    with pytest.raises(measure.MeasureError, match="isrc3"):
+        measure.line_sensitivity(points)
+
+
+def test_line_two_end_points_are_too_few():
+    points = {output: {1.62: 1e-6, 1.98: 1e-6} for output in measure.OUTPUTS}
+    with pytest.raises(measure.MeasureError, match="fewer than 5"):
+        measure.line_sensitivity(points)
+
+
+def test_line_short_of_the_range_fails():
+    points = {output: {supply: 1e-6 for supply in [1.62, 1.68, 1.74, 1.80, 1.86]} for output in measure.OUTPUTS}
+    with pytest.raises(measure.MeasureError, match="do not span"):
+        measure.line_sensitivity(points)
+
+
+def test_line_dead_output_fails():
     with pytest.raises(measure.MeasureError, match="not delivering"):
-        measure.line_sensitivity(line_values(low_isnk0=0.0))
+        measure.line_sensitivity(line_points(isnk0=[1e-6, 1e-6, 0.0, 1e-6, 1e-6]))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("supply = 1.62\ni_isnk0 = 1.0e-6x\n", "not a number"),
+    ("supply = 1.62\ni_isnk0\n", "expected 'name = value'"),
+    ("i_isnk0 = 1e-6\n", "before any supply"),
+    ("supply = 1.62\ni_isnk9 = 1e-6\n", "no output current"),
+    ("supply = 1.62\ni_isnk0 = 1e-6\ni_isnk0 = 1e-6\n", "given twice"),
+])
+def test_line_file_that_does_not_parse_fails(tmp_path, text, message):
+    (tmp_path / "line.txt").write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_line_points(str(tmp_path / "line.txt"))
+
+
+def test_line_command_prints_the_worst(capsys):
+    assert measure.main(["line", case("line_kink.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "worst output: isrc2 from 1.71 to 1.8 V\n" in printed
+    assert "sens_pct_per_v = 9.955\n" in printed
+
+
+def test_line_command_fails_on_a_missing_point(capsys):
+    assert measure.main(["line", case("line_missing_point.txt")]) == 1
+    assert "sens_pct_per_v" not in capsys.readouterr().out
