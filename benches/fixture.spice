@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------------
 
 * supply through 10 ohm, vdd_su joined outside the IP
-vsupply supply 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
+* The dc and ac values serve only an operating point and .ac (the psrr bench).
+* A transient starts from the PWL's value at zero.
+vsupply supply 0 dc {vdd} ac 0 pwl(0 0 {tstart} 0 {tstart+tramp} {vdd})
 rsupply supply vdd 10
 vvdd_meter vdd vdd_pin 0
 vsu_meter  vdd vdd_su 0

@@ -449,6 +449,60 @@ def line_sensitivity(points):
 
 
 # ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+REJECTION_BAND = (100.0, 10e6)
+REJECTION_SPOTS = {"100k": 100e3, "1m": 1e6}
+
+
+def supply_rejection(frequency, supply, currents, dc):
+    """|d I / d vdd| of each output as percent of its DC current per volt.
+
+    supply is the complex ac voltage at the vdd pin, currents maps each output
+    to its complex ac current and dc to its current at the operating point,
+    positive as delivered.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    low, high = REJECTION_BAND
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies are not rising")
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    decades = math.log10(frequency[-1] / frequency[0])
+    if frequency.size - 1 < 20 * decades - 1e-6:
+        raise MeasureError(f"{frequency.size} points over {decades:.2g} decades, fewer than 20 a decade")
+    supply = np.asarray(supply)
+    if np.any(np.abs(supply) == 0):
+        raise MeasureError("no ac voltage on the vdd pin")
+    curves = {}
+    for output in OUTPUTS:
+        if output not in currents or output not in dc:
+            raise MeasureError(f"missing: {output}")
+        if dc[output] <= 0:
+            raise MeasureError(f"{output} is not delivering ({dc[output]:g} A at the operating point)")
+        curves[output] = np.abs(np.asarray(currents[output]) / supply) / dc[output] * 100
+    return curves
+
+
+def rejection_figures(frequency, curves):
+    """Worst over outputs and the band, and the worst sink and source at the spots."""
+    frequency = np.asarray(frequency, dtype=float)
+    band = (frequency >= REJECTION_BAND[0] * (1 - 1e-6)) & (frequency <= REJECTION_BAND[1] * (1 + 1e-6))
+    worst, where, output = -math.inf, None, None
+    for name in OUTPUTS:
+        index = int(np.argmax(np.where(band, curves[name], -np.inf)))
+        if curves[name][index] > worst:
+            worst, where, output = curves[name][index], frequency[index], name
+    figures = {"worst_pct_per_v": worst, "worst_freq_khz": where / 1e3}
+    log_frequency = np.log10(frequency)
+    for spot, hertz in REJECTION_SPOTS.items():
+        for group, names in (("snk", SINKS), ("src", SOURCES)):
+            figures[f"{group}_{spot}_pct_per_v"] = max(
+                np.interp(math.log10(hertz), log_frequency, curves[name]) for name in names)
+    return figures, output
+
+
+# ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
 def settle_time(time, currents, event, band=0.02, final_span=10e-6, alive=0.1e-6):
@@ -603,6 +657,19 @@ def run_line(arguments):
     print(f"sens_pct_per_v = {change:.4g}")
 
 
+def run_psrr(arguments):
+    dc = read_values(arguments.dc)
+    names = [f"{output}_{part}" for output in OUTPUTS for part in ("re", "im")]
+    columns = read_columns(arguments.file, ["frequency", "vdd_re", "vdd_im"] + names)
+    currents = {output: columns[f"{output}_re"] + 1j * columns[f"{output}_im"] for output in OUTPUTS}
+    supply = columns["vdd_re"] + 1j * columns["vdd_im"]
+    curves = supply_rejection(columns["frequency"], supply, currents, dc)
+    figures, output = rejection_figures(columns["frequency"], curves)
+    print(f"worst output: {output}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
 def run_loop(arguments):
     columns = read_columns(arguments.file, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
     tv = columns["tv_re"] + 1j * columns["tv_im"]
@@ -630,6 +697,10 @@ def main(argv=None):
     line = commands.add_parser("line", help="output change over the supply range")
     line.add_argument("file")
     line.set_defaults(action=run_line)
+    psrr = commands.add_parser("psrr", help="output change per volt of vdd over frequency")
+    psrr.add_argument("dc", help="file of the output currents at the operating point")
+    psrr.add_argument("file", help="wrdata file of the ac vdd pin voltage and output currents")
+    psrr.set_defaults(action=run_psrr)
     loop = commands.add_parser("loop", help="phase margin by double injection")
     loop.add_argument("file")
     loop.set_defaults(action=run_loop)

@@ -644,3 +644,142 @@ def test_line_command_prints_the_worst(capsys):
 def test_line_command_fails_on_a_missing_point(capsys):
     assert measure.main(["line", case("line_missing_point.txt")]) == 1
     assert "sens_pct_per_v" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+SWEEP = np.logspace(2, 7, 101)
+
+
+def rejection_inputs(supply=0.5 + 0j, **ripples):
+    """A flat sweep: vdd ripple supply, outputs at 1 uA DC and no ripple but ripples."""
+    supply = np.full(SWEEP.size, supply, dtype=complex)
+    currents = {output: np.zeros(SWEEP.size, dtype=complex) for output in measure.OUTPUTS}
+    for output, ripple in ripples.items():
+        currents[output] = np.broadcast_to(ripple, SWEEP.shape).astype(complex)
+    dc = {output: 1.0e-6 for output in measure.OUTPUTS}
+    return supply, currents, dc
+
+
+def test_rejection_known_answer():
+    # 2.5 nA of ripple for 0.5 V on the pin, on 1 uA: 0.5% per volt
+    supply, currents, dc = rejection_inputs(isnk2=2.5e-9)
+    curves = measure.supply_rejection(SWEEP, supply, currents, dc)
+    assert curves["isnk2"] == pytest.approx(np.full(SWEEP.size, 0.5))
+    assert curves["isnk3"] == pytest.approx(np.zeros(SWEEP.size))
+
+
+def test_rejection_divides_by_the_pin_ripple_and_the_output():
+    supply, currents, dc = rejection_inputs(supply=0.25j, isrc1=2.5e-9)
+    dc["isrc1"] = 2.0e-6
+    curves = measure.supply_rejection(SWEEP, supply, currents, dc)
+    assert curves["isrc1"] == pytest.approx(np.full(SWEEP.size, 0.5))
+
+
+@pytest.mark.parametrize("ripple", [2.5e-9, -2.5e-9, 2.5e-9j])
+def test_rejection_of_ripple_in_any_phase(ripple):
+    supply, currents, dc = rejection_inputs(isrc0=ripple)
+    figures, output = measure.rejection_figures(SWEEP, measure.supply_rejection(SWEEP, supply, currents, dc))
+    assert figures["worst_pct_per_v"] == pytest.approx(0.5)
+    assert output == "isrc0"
+
+
+def test_rejection_spots_and_worst_frequency():
+    # a sink that rises to a peak at 400 kHz, and a flat source
+    peak = 4e5
+    sink = 5e-9 / (1 + np.log10(SWEEP / peak) ** 2)
+    supply, currents, dc = rejection_inputs(supply=1.0, isnk4=sink, isrc2=1e-9)
+    figures, output = measure.rejection_figures(SWEEP, measure.supply_rejection(SWEEP, supply, currents, dc))
+    index = int(np.argmin(np.abs(np.log10(SWEEP / peak))))
+    assert output == "isnk4"
+    assert figures["worst_freq_khz"] == pytest.approx(SWEEP[index] / 1e3)
+    assert figures["worst_pct_per_v"] == pytest.approx(0.5 / (1 + np.log10(SWEEP[index] / peak) ** 2))
+    assert figures["snk_100k_pct_per_v"] == pytest.approx(0.5 / (1 + np.log10(1e5 / peak) ** 2), rel=1e-3)
+    assert figures["snk_1m_pct_per_v"] == pytest.approx(0.5 / (1 + np.log10(1e6 / peak) ** 2), rel=1e-3)
+    assert figures["src_100k_pct_per_v"] == pytest.approx(0.1)
+    assert figures["src_1m_pct_per_v"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("first, second", [(3e-9, 4e-9), (4e-9, 3e-9)])
+def test_rejection_worst_of_two_outputs_in_either_order(first, second):
+    supply, currents, dc = rejection_inputs(supply=1.0)
+    currents["isnk7"][SWEEP > 1e6] = first
+    currents["isrc3"][SWEEP < 1e3] = second
+    figures, output = measure.rejection_figures(SWEEP, measure.supply_rejection(SWEEP, supply, currents, dc))
+    assert figures["worst_pct_per_v"] == pytest.approx(0.4)
+    assert output == ("isrc3" if second > first else "isnk7")
+    assert figures["snk_1m_pct_per_v"] == pytest.approx(0.0)
+    assert figures["src_100k_pct_per_v"] == pytest.approx(0.0)
+
+
+def test_rejection_output_flowing_backwards_fails():
+    supply, currents, dc = rejection_inputs(isnk1=1e-9)
+    dc["isnk1"] = -1.0e-6
+    with pytest.raises(measure.MeasureError, match="isnk1 is not delivering"):
+        measure.supply_rejection(SWEEP, supply, currents, dc)
+
+
+def test_rejection_missing_output_fails():
+    supply, currents, dc = rejection_inputs()
+    del currents["isrc2"]
+    with pytest.raises(measure.MeasureError, match="isrc2"):
+        measure.supply_rejection(SWEEP, supply, currents, dc)
+
+
+@pytest.mark.parametrize("sweep, message", [
+    (np.logspace(2, 6, 81), "does not cover"),
+    (np.logspace(3, 7, 81), "does not cover"),
+    (np.logspace(2, 7, 51), "fewer than 20"),
+    (np.logspace(7, 2, 101), "not rising"),
+])
+def test_rejection_sweep_short_of_the_band_fails(sweep, message):
+    supply, currents, dc = rejection_inputs()
+    supply, currents = supply[:sweep.size], {name: value[:sweep.size] for name, value in currents.items()}
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.supply_rejection(sweep, supply, currents, dc)
+
+
+def test_rejection_without_ripple_on_the_pin_fails():
+    supply, currents, dc = rejection_inputs(supply=0.0)
+    with pytest.raises(measure.MeasureError, match="no ac voltage"):
+        measure.supply_rejection(SWEEP, supply, currents, dc)
+
+
+def write_rejection_files(folder, ripple, drop=None, garble=None):
+    supply, currents, dc = rejection_inputs(supply=0.5 + 0.5j)
+    currents["isrc2"] = np.full(SWEEP.size, ripple, dtype=complex)
+    (folder / "psrr_dc.txt").write_text("\n" + "".join(f"{output} {value:.6e}\n" for output, value in dc.items()))
+    names, columns = ["frequency", "vdd_re", "vdd_im"], [SWEEP, supply.real, supply.imag]
+    for output in measure.OUTPUTS:
+        names += [f"{output}_re", f"{output}_im"]
+        columns += [currents[output].real, currents[output].imag]
+    keep = [index for index, name in enumerate(names) if name != drop]
+    rows = [" ".join(f"{row[index]:.9e}" for index in keep) for row in np.array(columns).T]
+    if garble is not None:
+        rows[garble] = rows[garble].replace("e", "#", 1)
+    (folder / "psrr.txt").write_text(" " + " ".join(names[index] for index in keep) + "\n" + "\n".join(rows) + "\n")
+    return ["psrr", str(folder / "psrr_dc.txt"), str(folder / "psrr.txt")]
+
+
+def test_rejection_command_prints_figures(tmp_path, capsys):
+    # 3.5355 nA on 0.7071 V of ripple, on 1 uA: 0.5% per volt
+    assert measure.main(write_rejection_files(tmp_path, 2.5e-9 + 2.5e-9j)) == 0
+    printed = capsys.readouterr().out
+    assert "worst output: isrc2\n" in printed
+    assert "worst_pct_per_v = 0.5\n" in printed
+    assert "src_1m_pct_per_v = 0.5\n" in printed
+    assert "snk_1m_pct_per_v = 0\n" in printed
+
+
+@pytest.mark.parametrize("drop, garble", [("isnk3_im", None), ("vdd_re", None), (None, 40)])
+def test_rejection_command_fails_on_a_broken_file(tmp_path, capsys, drop, garble):
+    assert measure.main(write_rejection_files(tmp_path, 2.5e-9, drop=drop, garble=garble)) == 1
+    assert "worst_pct_per_v" not in capsys.readouterr().out
+
+
+def test_rejection_command_fails_without_the_operating_point(tmp_path, capsys):
+    arguments = write_rejection_files(tmp_path, 2.5e-9)
+    (tmp_path / "psrr_dc.txt").write_text("isnk0 1e-6\n")
+    assert measure.main(arguments) == 1
+    assert "worst_pct_per_v" not in capsys.readouterr().out
