@@ -12,8 +12,8 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 
 .PHONY: sim check test pending layout crossings mismatch-long plots $(BENCHES)
 
-# twelve currents and gm*R at the typical corner
-sim:
+# twelve currents and gm*R at the typical corner, on the drawn leaves
+sim: layout
 	signoff sim $(CONFIG) top --corner tt --samples 0
 	signoff sim $(CONFIG) gmr --corner tt --samples 0
 
@@ -59,5 +59,5 @@ plots: layout
 	$(PYTHON) doc/plots/make_plots.py
 
 # one bench at one corner while designing, e.g. make loop CORNER=ss_cold
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
