@@ -25,7 +25,7 @@ xoff_vgnd  vgnd      pd        vss       vss       sky130_fd_pr__nfet_01v8      
 xshift_on  shift_top pd        vdd       vdd       sky130_fd_pr__pfet_01v8      w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drops 2.5 mV at 0.5 uA
 xshift_p   vcp       vcp       shift_top vdd       sky130_fd_pr__pfet_01v8      w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Vsg 1.13 V at 0.5 uA, main keeps 0.45 V
 xshift_pi  vcp       vgn       vss       vss       sky130_fd_pr__nfet_01v8      w=88 l=1 nf=4 ad=12.76 as=15.95 pd=45.16 ps=67.74   $ half an M1 unit, 0.5 uA
-xbypass_p  vcp       vss                           sky130_fd_pr__cap_mim_m3_1   w=30 l=30   $ 1.8 pF, several times its gate load
+xbypass_p  vcp       vdd                           sky130_fd_pr__cap_mim_m3_1   w=30 l=30   $ 1.8 pF, on vdd so that the PMOS cascodes and the vcn feed follow supply ripple
 
 * ------------------------------------------------------------------------------
 * Sink level shift (vcn)

@@ -250,7 +250,9 @@ and the mismatch margin answer, with the run that covers each.
      - The vcn bypass capacitor returned to vdd, so above the level-shift
        pole every sink followed the supply, 1.56 uA per volt at 400 kHz.
      - major
-     - The capacitor returns to vss.
+     - The vcn capacitor returns to vss. The bench then showed 128 %/V at
+       ss_cold through the vcn feed, whose gate vcp was bypassed to vss, so
+       the vcp capacitor returns to vdd (failure note 8.8).
      - supply_rejection at every corner (psrr bench, 100 Hz to 10 MHz).
    * - R22
      - make sim stopped at once on a fresh clone, because the layouts it

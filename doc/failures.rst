@@ -505,3 +505,41 @@ injector's drain, made feed fall 1.45 V below vss at pd assertion at ff_hot,
 because kick falls and the injector turns on while the block turns off. The
 block stays above the injector and is 0.42/0.35 in place of 1/0.5, which
 keeps the lift of feed at pd assertion within the rails.
+
+8.8 Supply rejection with both bypass capacitors on vss
+-------------------------------------------------------
+
+With the vcn bypass moved from vdd to vss, the psrr bench still read 128 %/V
+at ss_cold (sinks, near 380 kHz), 87.5 %/V at tt and 64.3 %/V at ff_hot,
+against the 100 %/V row. The vcp bypass returned to vss, so the vcn feed
+(source on vdd, gate on vcp) saw the whole supply ripple and passed it to
+vcn. With the vcn bypass back on vdd it read 235 %/V at ss_cold. The vcp
+bypass now returns to vdd, so vcp, the PMOS cascode gates and the vcn feed
+follow the supply, and the row reads 39.5, 51.0 and 32.3 %/V at tt, ss_cold
+and ff_hot (schematic). A supply ramp then starts with the PMOS cascodes
+off, which the start-up block tolerates because its sense switch is on vcp
+too and the injector pulls vcp down through the vcp level shift.
+
+8.9 Excursion judged too few nets
+---------------------------------
+
+The rail rows covered seven named nets and missed the start-up stacks and
+the isolated wells' junctions. With every net and junction derived from the
+cell netlists, the worst figure moved from kick (116 mV, 10 us ramp at tt)
+to pull2 in the start-up pull-down (248 mV below vss at ss_cold).
+
+8.10 Line row missed a slope between the end points
+---------------------------------------------------
+
+The line row compared 1.62 and 1.98 V only and read 0.04 to 0.31 %/V, while
+the step from 1.62 to 1.71 V reads 0.39 to 0.66 %/V. The bench now runs five
+supplies and takes the worst slope between neighbours.
+
+8.11 ngspice printing and names in a loop
+-----------------------------------------
+
+`echo $&x` keeps six digits, which is too coarse for the line slope, and in
+a foreach loop a `$var` followed by `.` or `_` is read as a longer name.
+`meas avg` with `from` after `to` returns 0 without an error. The line bench
+prints its values with `print`, writes names as `{$var}`, and the post
+refuses a zero current.
