@@ -538,8 +538,8 @@ supplies and takes the worst slope between neighbours.
 8.11 ngspice printing and names in a loop
 -----------------------------------------
 
-`echo $&x` keeps six digits, which is too coarse for the line slope, and in
-a foreach loop a `$var` followed by `.` or `_` is read as a longer name.
-`meas avg` with `from` after `to` returns 0 without an error. The line bench
-prints its values with `print`, writes names as `{$var}`, and the post
+``echo $&x`` keeps six digits, which is too coarse for the line slope, and in
+a foreach loop a ``$var`` followed by ``.`` or ``_`` is read as a longer name.
+``meas avg`` with ``from`` after ``to`` returns 0 without an error. The line bench
+prints its values with ``print``, writes names as ``{$var}``, and the post
 refuses a zero current.
