@@ -47,8 +47,8 @@ proc hwire {layer y x1 x2 {width 0.6}} {
     rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
 }
 
-# place a kit device centred on (x, y)
-proc device {name type x y settings} {
+# place a kit device centred on (x, y), turned clockwise by turn degrees
+proc device {name type x y settings {turn 0}} {
     set params [sky130::${type}_defaults]
     foreach {key value} $settings {
         dict set params $key $value
@@ -56,6 +56,9 @@ proc device {name type x y settings} {
     box values 0 0 0 0
     magic::gencell sky130::$type $name {*}$params
     select cell $name
+    if {$turn != 0} {
+        clockwise $turn
+    }
     set bounds [select bbox]
     set width  [expr {([lindex $bounds 2] - [lindex $bounds 0]) / 200.0}]
     set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / 200.0}]
@@ -82,8 +85,7 @@ proc strip_via {x y {height 0.6}} {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-set width      95.0
-set height     96.0
+set height     66.1
 set centre     47.465
 set pair_y     20.0
 set well_left  18.375
@@ -104,13 +106,20 @@ set da_y2  37.2
 set vg_y1  37.8
 set vg_y2  38.8
 
-# rails and tracks
-set vss_rail  2.0
-set vdd_rail  93.0
-set vgn_track 4.8
-set da_track  7.3
-set sa_track  10.3
-set vg_track  84.3
+# mirror rows
+set main_x    102.285
+set main_y    41.32
+set cascode_y 47.2
+set sa_y      51.5
+set sb_y      52.3
+set switch_y  55.5
+set cap_y     39.2
+
+# rails and risers
+set vdd_rail   199.5
+set vss_riser  138.0
+set vgn_riser  148.0
+set vg_riser   30.0
 
 # ------------------------------------------------------------------------------
 # Core pair
@@ -243,122 +252,146 @@ foreach {gap_left gap_right} [list [lindex $dnw_left 2] [lindex $dnw_centre 0] \
 # ------------------------------------------------------------------------------
 # Channels and rails
 # ------------------------------------------------------------------------------
-rect m3 6.0   $vr_y1  89.0   $vr_y2
-rect m3 0.0   $vss_y1 63.0   $vss_y2
-rect m3 0.0   $vgn_y1 84.5   $vgn_y2
-rect m3 0.0   $da_y1  49.5   $da_y2
-rect m3 13.5  $vg_y1  $width $vg_y2
+# Channels run on met3 below the mirror rows. Risers on met2 cross the mains
+# row between its drain contacts.
+rect m3 6.0   $vr_y1  89.0  $vr_y2
+rect m3 0.0   $vss_y1 [expr {$vss_riser + 0.5}] $vss_y2
+rect m3 0.0   $vgn_y1 [expr {$vgn_riser + 0.5}] $vgn_y2
+rect m3 0.0   $da_y1  175.0 $da_y2
+rect m3 13.5  $vg_y1  192.0 $vg_y2
 
-vwire m2 $vss_rail $vss_y1 57.3 2.0
-via_at via2 $vss_rail [expr {($vss_y1 + $vss_y2) / 2.0}] 0.8
 vwire m2 $vdd_rail [expr {$ring_y - 0.5}] $height 2.0
 
 # ------------------------------------------------------------------------------
-# Mirror mains, ABBA
+# Mirror mains
 # ------------------------------------------------------------------------------
-# Diffusions from the left: sa, vdd, sb, vdd, sa. The vdd contacts reach the
-# ring over the gate line on met2, so the gate contacts stay on both sides.
-set main_y 44.0
-device mains sky130_fd_pr__pfet_01v8 $centre $main_y \
-    {w 2.5 l 16 nf 4 guard 1 topc 1 botc 1 viagt 100}
-set main_pad  [expr {$main_y + 1.57}]
-set main_ring [expr {$main_y + 2.08}]
+# One row of ten 2 um fingers, D A A B B B B A A D. Diffusions from the left:
+# vdd vdd sa vdd sb vdd sb vdd sa vdd vdd. Gates are contacted at the bottom
+# only, so the vdd contacts reach the top ring straight up on met1.
+set main_l       20
+set main_fingers 10
+device mains sky130_fd_pr__pfet_01v8 $main_x $main_y \
+    [list w 2 l $main_l nf $main_fingers guard 1 topc 0 botc 1 viagt 100]
+set strip_y1  [expr {$main_y - 0.82}]
+set strip_y2  [expr {$main_y + 1.18}]
+set strip_mid [expr {($strip_y1 + $strip_y2) / 2.0}]
+set gate_y1   [expr {$main_y - 1.255}]
+set gate_y2   [expr {$main_y - 1.025}]
+set main_ring [expr {$main_y + 1.655}]
 
-# gate line on vg
-rect m1 [expr {[gate_x $centre 16 4 0] - 7.98}] [expr {$main_pad - 0.115}] \
-    [expr {[gate_x $centre 16 4 3] + 7.98}] [expr {$main_pad + 0.115}]
-via_at via1 79.0 $main_pad 0.26
-hwire m2 $main_pad 78.7 [expr {$vg_track + 0.3}]
+proc main_diff {k} {
+    global main_x main_l main_fingers
+    return [diff_x $main_x $main_l $main_fingers $k]
+}
+
+# gate line on vg over fingers 1 to 8
+rect m1 [expr {[main_diff 1] + 0.165}] $gate_y1 [expr {[main_diff 8] + 20.125}] $gate_y2
+via_at via1 $vg_riser [expr {$main_y - 1.205}] 0.26
+vwire m2 $vg_riser [expr {($vg_y1 + $vg_y2) / 2.0}] [expr {$main_y - 0.985}] 0.4
+via_at via2 $vg_riser [expr {($vg_y1 + $vg_y2) / 2.0}] 0.4
+
+# end dummies: gate on the outer vdd contact
+rect m1 [expr {[main_diff 0] - 0.115}] $gate_y1 [expr {[main_diff 0] + 0.4}] [expr {$strip_y1 + 0.1}]
+rect m1 [expr {[main_diff 10] - 0.4}] $gate_y1 [expr {[main_diff 10] + 0.115}] [expr {$strip_y1 + 0.1}]
 
 # vdd contacts up to the ring
-foreach k {1 3} {
-    set dx [diff_x $centre 16 4 $k]
-    strip_via $dx $main_y 1.2
-    vwire m2 $dx [expr {$main_y - 0.69}] [expr {$main_ring + 0.37}]
-    via_at via1 $dx $main_ring 0.26
+foreach k {0 1 3 5 7 9 10} {
+    set dx [main_diff $k]
+    rect m1 [expr {$dx - 0.115}] [expr {$strip_y2 - 0.1}] [expr {$dx + 0.115}] [expr {$main_ring - 0.1}]
 }
-
-# ring out to the vdd rail
-hwire m1 $main_ring 80.0 [expr {$vdd_rail + 1.0}] 0.3
 via_at via1 $vdd_rail $main_ring 0.26
 
-# sa at both ends down to the sa bus
-set sa_y 39.8
-foreach k {0 4} {
-    set dx [diff_x $centre 16 4 $k]
-    strip_via $dx $main_y 1.2
-    vwire m2 $dx [expr {$sa_y - 0.3}] [expr {$main_y + 0.69}]
+# drains up to the sa and sb buses
+foreach {k bus_y} [list 2 $sa_y 8 $sa_y 4 $sb_y 6 $sb_y] {
+    set dx [main_diff $k]
+    strip_via $dx $strip_mid 1.2
+    vwire m2 $dx $strip_mid [expr {$bus_y + 0.3}]
+    via_at via1 $dx $bus_y 0.26
 }
-hwire m2 $sa_y [expr {$sa_track - 0.3}] [expr {[diff_x $centre 16 4 4] + 0.3}]
-
-# sb in the middle up to cascode B
-set cascode_y 51.5
-set link_y    50.3
-strip_via $centre $main_y 1.2
-vwire m2 $centre [expr {$main_y - 0.69}] [expr {$link_y + 0.3}]
 
 # ------------------------------------------------------------------------------
 # Cascodes
 # ------------------------------------------------------------------------------
-set cascode_a [expr {$centre - 8.0}]
-set cascode_b [expr {$centre + 8.0}]
+# Each cascode sits below its power-down switch, so that the drain riser runs
+# straight from the switch through the cascode down to its channel.
+set cascode_a 175.25
+set cascode_b 192.25
 foreach {name x} [list casa $cascode_a casb $cascode_b] {
     device $name sky130_fd_pr__pfet_01v8_lvt $x $cascode_y \
         {w 5 l 1 nf 1 guard 1 topc 1 botc 1 viagb 100}
+    rect nwell [expr {$x - 1.48}] [expr {$main_ring - 0.3}] \
+        [expr {$x + 1.48}] [expr {$cascode_y - 3.4}]
     rect m1 [expr {$x - 0.3}] [expr {$main_ring - 0.1}] \
         [expr {$x + 0.3}] [expr {$cascode_y - 3.33 + 0.1}]
+    strip_via [expr {$x - 0.645}] [expr {$cascode_y - 1.0}] 1.2
+    strip_via [expr {$x + 0.645}] [expr {$cascode_y + 1.0}] 1.2
 }
-rect nwell [expr {$cascode_a - 1.48}] [expr {$main_y + 2.0}] \
-    [expr {$cascode_b + 1.48}] [expr {$cascode_y + 3.595}]
 
-# sa from the bus up the left track into cascode A
-set out_y 53.0
-vwire m2 $sa_track [expr {$sa_y - 0.3}] [expr {$link_y + 0.3}]
-hwire m2 $link_y [expr {$sa_track - 0.3}] [expr {$cascode_a + 0.945}]
-strip_via [expr {$cascode_a + 0.645}] $link_y 0.6
+# sources up to the buses
+foreach {x bus_y} [list $cascode_a $sa_y $cascode_b $sb_y] {
+    set sx [expr {$x + 0.645}]
+    vwire m2 $sx [expr {$cascode_y + 1.0}] [expr {$bus_y + 0.3}]
+    via_at via1 $sx $bus_y 0.26
+}
 
-# da from cascode A down the left track
-strip_via [expr {$cascode_a - 0.645}] $out_y 0.6
-hwire m2 $out_y [expr {$da_track - 0.3}] [expr {$cascode_a - 0.345}]
-vwire m2 $da_track $da_y1 [expr {$out_y + 0.3}]
-via_at via2 $da_track [expr {($da_y1 + $da_y2) / 2.0}] 0.4
-
-# sb into cascode B, vg out on the right track
-hwire m2 $link_y [expr {$centre - 0.3}] [expr {$cascode_b - 0.345}]
-strip_via [expr {$cascode_b - 0.645}] $link_y 0.6
-strip_via [expr {$cascode_b + 0.645}] $out_y 0.6
-hwire m2 $out_y [expr {$cascode_b + 0.345}] [expr {$vg_track + 0.3}]
-vwire m2 $vg_track $vg_y1 [expr {$out_y + 0.3}]
-via_at via2 $vg_track [expr {($vg_y1 + $vg_y2) / 2.0}] 0.4
+# sa and sb buses
+hwire m1 $sa_y [expr {[main_diff 2] - 0.3}] [expr {$cascode_a + 0.945}] 0.3
+hwire m1 $sb_y [expr {[main_diff 4] - 0.3}] [expr {$cascode_b + 0.945}] 0.3
 
 # vcp over both top gate contacts, out at the top edge
 set vcp_pad [expr {$cascode_y + 2.82}]
+set vcp_x   [expr {$cascode_b + 2.0}]
 rect m1 [expr {$cascode_a - 0.48}] [expr {$vcp_pad - 0.115}] \
-    [expr {$cascode_b + 0.48}] [expr {$vcp_pad + 0.115}]
-rect m1 [expr {$centre - 0.19}] [expr {$vcp_pad - 0.115}] \
-    [expr {$centre + 0.19}] [expr {$vcp_pad + 0.4}]
-via via1 [expr {$centre - 0.13}] [expr {$vcp_pad + 0.04}] \
-    [expr {$centre + 0.13}] [expr {$vcp_pad + 0.3}]
-vwire m2 $centre [expr {$vcp_pad - 0.1}] $height
+    [expr {$vcp_x + 0.19}] [expr {$vcp_pad + 0.115}]
+via_at via1 $vcp_x $vcp_pad 0.26
+vwire m2 $vcp_x [expr {$vcp_pad - 0.2}] $height
+
+# ------------------------------------------------------------------------------
+# Release clamps
+# ------------------------------------------------------------------------------
+# In the substrate left of the switches, with their rings on vss. The drains
+# drop to the mains ring on vdd, the sources to the sa and sb buses.
+set clamp_a 141.0
+set clamp_b 145.5
+set bus_y   [expr {$switch_y - 2.2}]
+foreach {name x source_bus} [list clampa $clamp_a $sa_y clampb $clamp_b $sb_y] {
+    device $name sky130_fd_pr__nfet_01v8_lvt $x $switch_y \
+        {w 0.42 l 1 nf 1 guard 1 topc 1 botc 1 viagb 100}
+    set dx [expr {$x - 0.645}]
+    set sx [expr {$x + 0.645}]
+    via_at via1 $dx $switch_y 0.26
+    vwire m2 $dx $main_ring [expr {$switch_y + 0.22}]
+    via_at via1 $dx $main_ring 0.26
+    via_at via1 $sx $switch_y 0.26
+    vwire m2 $sx $source_bus [expr {$switch_y + 0.22}]
+    via_at via1 $sx $source_bus 0.26
+    rect m1 [expr {$x - 0.3}] [expr {$bus_y - 0.1}] \
+        [expr {$x + 0.3}] [expr {$switch_y - 0.995 + 0.1}]
+}
+
+# gates on vgn
+set clamp_pad [expr {$switch_y + 0.485}]
+rect m1 [expr {$clamp_a - 0.48}] [expr {$clamp_pad - 0.115}] \
+    [expr {$vgn_riser + 0.19}] [expr {$clamp_pad + 0.115}]
+via_at via1 $vgn_riser $clamp_pad 0.26
+vwire m2 $vgn_riser [expr {($vgn_y1 + $vgn_y2) / 2.0}] [expr {$clamp_pad + 0.22}]
+via_at via2 $vgn_riser [expr {($vgn_y1 + $vgn_y2) / 2.0}] 0.4
 
 # ------------------------------------------------------------------------------
 # Power-down switches
 # ------------------------------------------------------------------------------
 # Each source is tied to its own ring on li. The rings reach vss or vdd on
 # met1 buses below the row, and pd runs over the top gate contacts.
-set switch_y 59.0
-set bus_y    56.8
-set pd_y     59.8
-set pdb_y    61.6
+set pd_y  [expr {$switch_y + 0.8}]
+set pdb_y [expr {$switch_y + 2.6}]
 
 # name, device, centre, size, gate contact, ring and ring side from centre
-set switches {
-    pdvgn sky130_fd_pr__nfet_01v8 18.5 59.25 {w 0.5 l 20} 0.525 1.035 10.715
-    pdda  sky130_fd_pr__nfet_01v8 33.5 59.0  {w 1 l 0.5}  0.775 1.285 0.965
-    invn  sky130_fd_pr__nfet_01v8 60.0 59.0  {w 1 l 0.5}  0.775 1.285 0.965
-    invp  sky130_fd_pr__pfet_01v8 66.0 59.0  {w 1 l 0.5}  0.82  1.33  0.965
-    pdvg  sky130_fd_pr__pfet_01v8 71.0 59.0  {w 1 l 0.5}  0.82  1.33  0.965
-}
+set switches [list \
+    pdvgn sky130_fd_pr__nfet_01v8 160.0 [expr {$switch_y + 0.25}] {w 0.5 l 20} 0.525 1.035 10.715 \
+    pdda  sky130_fd_pr__nfet_01v8 175.0 $switch_y {w 1 l 0.5} 0.775 1.285 0.965 \
+    invn  sky130_fd_pr__nfet_01v8 181.0 $switch_y {w 1 l 0.5} 0.775 1.285 0.965 \
+    invp  sky130_fd_pr__pfet_01v8 187.0 $switch_y {w 1 l 0.5} 0.82  1.33  0.965 \
+    pdvg  sky130_fd_pr__pfet_01v8 192.0 $switch_y {w 1 l 0.5} 0.82  1.33  0.965]
 foreach {name type x y size pad ring ring_x} $switches {
     device $name $type $x $y [concat $size {nf 1 guard 1 topc 1 botc 1 viagb 100}]
     set l [dict get $size l]
@@ -372,31 +405,36 @@ foreach {name type x y size pad ring ring_x} $switches {
     set switch_x($name) $x
     set pad_y($name) [expr {$y + $pad}]
 }
-rect nwell 64.77 57.405 72.23 60.595
+rect nwell [expr {$switch_x(invp) - 1.23}] [expr {$switch_y - 1.595}] \
+    [expr {$switch_x(pdvg) + 1.23}] [expr {$switch_y + 1.595}]
 
 # supply buses
-hwire m1 $bus_y [expr {$vss_rail - 1.0}] 61.2 0.4
-via_at via1 $vss_rail $bus_y 0.26
-hwire m1 $bus_y 65.0 [expr {$vdd_rail + 1.0}] 0.4
+hwire m1 $bus_y [expr {$vss_riser - 0.3}] [expr {$switch_x(invn) + 1.2}] 0.4
+via_at via1 $vss_riser $bus_y 0.26
+vwire m2 $vss_riser [expr {($vss_y1 + $vss_y2) / 2.0}] [expr {$bus_y + 0.3}]
+via_at via2 $vss_riser [expr {($vss_y1 + $vss_y2) / 2.0}] 0.4
+hwire m1 $bus_y [expr {$switch_x(invp) - 1.0}] [expr {$vdd_rail + 1.0}] 0.4
 via_at via1 $vdd_rail $bus_y 0.26
 
 # pd over the gate contacts, out at the top edge
-rect m1 8.52 [expr {$pd_y - 0.14}] 66.23 [expr {$pd_y + 0.135}]
-set pd_x 44.0
+rect m1 [expr {$switch_x(pdvgn) - 9.98}] [expr {$pd_y - 0.14}] \
+    [expr {$switch_x(invp) + 0.23}] [expr {$pd_y + 0.135}]
+set pd_x 178.0
 rect m1 [expr {$pd_x - 0.19}] [expr {$pd_y - 0.14}] [expr {$pd_x + 0.19}] [expr {$pd_y + 0.4}]
-via via1 [expr {$pd_x - 0.13}] [expr {$pd_y + 0.0}] [expr {$pd_x + 0.13}] [expr {$pd_y + 0.26}]
+via via1 [expr {$pd_x - 0.13}] $pd_y [expr {$pd_x + 0.13}] [expr {$pd_y + 0.26}]
 vwire m2 $pd_x [expr {$pd_y - 0.1}] $height
 
 # drains on the switch row
 foreach name {pdvgn pdda invn invp pdvg} {
     via_at via1 $drain($name) $centre_y($name) 0.26
 }
-vwire m2 $drain(pdvgn) 55.6 [expr {$centre_y(pdvgn) + 0.3}]
-hwire m2 55.9 [expr {$vgn_track - 0.3}] [expr {$drain(pdvgn) + 0.3}]
-vwire m2 $vgn_track $vgn_y1 56.2
-via_at via2 $vgn_track [expr {($vgn_y1 + $vgn_y2) / 2.0}] 0.4
-vwire m2 $drain(pdda) [expr {$out_y - 0.3}] [expr {$switch_y + 0.3}]
-vwire m2 $drain(pdvg) [expr {$out_y - 0.3}] [expr {$switch_y + 0.3}]
+hwire m2 $centre_y(pdvgn) [expr {$vgn_riser - 0.3}] [expr {$drain(pdvgn) + 0.3}]
+
+# da and vg straight down through the cascode drains to their channels
+vwire m2 $drain(pdda) [expr {($da_y1 + $da_y2) / 2.0}] [expr {$switch_y + 0.3}]
+via_at via2 $drain(pdda) [expr {($da_y1 + $da_y2) / 2.0}] 0.4
+vwire m2 $drain(pdvg) [expr {($vg_y1 + $vg_y2) / 2.0}] [expr {$switch_y + 0.3}]
+via_at via2 $drain(pdvg) [expr {($vg_y1 + $vg_y2) / 2.0}] 0.4
 
 # pdb from the inverter to the vg switch gate
 foreach name {invn invp} {
@@ -414,34 +452,36 @@ hwire m2 $pdb_y [expr {$drain(invn) - 0.3}] [expr {$gate_x + 0.3}]
 # ------------------------------------------------------------------------------
 # Capacitors
 # ------------------------------------------------------------------------------
-# Both arrays sit over the mirror and switches, clear of the pair. Plates are
-# reached on met4 at the array edges, where the kit's cell brings them out.
-set cap_y 41.5
-device cc sky130_fd_pr__cap_mim_m3_1 19.005 [expr {$cap_y + 23.9}] \
-    {w 22.3 l 22.3 nx 1 ny 2}
-device cvg sky130_fd_pr__cap_mim_m3_1 60.545 [expr {$cap_y + 26.6}] \
-    {w 25 l 25 nx 2 ny 2}
+# Both arrays sit over the mirror rows, clear of the pair. Each is the kit's
+# column turned on its side, so that its bottom plate strip faces the channels
+# and its top plate is reached at the ends.
+set half [device cc sky130_fd_pr__cap_mim_m3_1 25.4 [expr {$cap_y + 12.08}] \
+    {w 22.3 l 22.3 nx 1 ny 2} 90]
+set cc_x1 [expr {25.4 - [lindex $half 0]}]
+set half [device cvg sky130_fd_pr__cap_mim_m3_1 103.2 [expr {$cap_y + 13.43}] \
+    {w 25 l 25 nx 1 ny 4} 90]
+set cvg_x2 [expr {103.2 + [lindex $half 0]}]
+set cvg_y2 [expr {$cap_y + 2.0 * [lindex $half 1]}]
 
-# Cc: top plate on da, bottom plate on vgn
-rect m4 18.015 $da_y1 18.535 [expr {$cap_y + 0.1}]
-via_at via3 18.275 [expr {($da_y1 + $da_y2) / 2.0}] 0.32
-rect m4 30.565 $vgn_y1 31.085 [expr {$cap_y + 0.1}]
-via_at via3 30.825 [expr {($vgn_y1 + $vgn_y2) / 2.0}] 0.32
+# Cc: top plate on da at the left end, bottom plate on vgn
+rect m4 [expr {$cc_x1 - 0.9}] [expr {$cap_y + 1.855}] [expr {$cc_x1 + 1.5}] [expr {$cap_y + 2.855}]
+rect m4 [expr {$cc_x1 - 0.9}] $da_y1 [expr {$cc_x1 - 0.4}] [expr {$cap_y + 2.855}]
+via_at via3 [expr {$cc_x1 - 0.65}] [expr {($da_y1 + $da_y2) / 2.0}] 0.32
+rect m4 32.74 $vgn_y1 33.26 [expr {$cap_y + 0.3}]
+via_at via3 33.0 [expr {($vgn_y1 + $vgn_y2) / 2.0}] 0.32
 
-# vg capacitor: bottom plates on vg, top plates on vdd
-foreach x {59.425 87.485} {
-    rect m4 $x $vg_y1 [expr {$x + 0.52}] [expr {$cap_y + 0.1}]
-    via_at via3 [expr {$x + 0.26}] [expr {($vg_y1 + $vg_y2) / 2.0}] 0.32
+# vg capacitor: bottom plate on vg, top plate on vdd at the right end
+foreach x {60.0 120.0} {
+    rect m4 [expr {$x - 0.26}] $vg_y1 [expr {$x + 0.26}] [expr {$cap_y + 0.3}]
+    via_at via3 $x [expr {($vg_y1 + $vg_y2) / 2.0}] 0.32
 }
-foreach x {45.525 73.585} {
-    rect m4 $x [expr {$cap_y + 53.1}] [expr {$x + 0.52}] $height
-}
-rect m4 45.525 [expr {$height - 1.0}] [expr {$vdd_rail + 0.6}] $height
-via_at via3 $vdd_rail [expr {$height - 0.5}] 0.32
-via_at via2 $vdd_rail [expr {$height - 0.5}] 0.4
+set link_y [expr {$cvg_y2 - 1.2}]
+rect m4 [expr {$cvg_x2 - 1.5}] [expr {$link_y - 0.8}] [expr {$vdd_rail + 0.6}] [expr {$cvg_y2 - 0.4}]
+via_at via3 $vdd_rail $link_y 0.32
+via_at via2 $vdd_rail $link_y 0.4
 
 # ------------------------------------------------------------------------------
-# Ports
+# Ports and labels
 # ------------------------------------------------------------------------------
 set ports [list \
     vdd  m2 [expr {$vdd_rail - 1.0}] [expr {$height - 1.0}] [expr {$vdd_rail + 1.0}] $height \
@@ -449,14 +489,24 @@ set ports [list \
     pd   m2 [expr {$pd_x - 0.3}] [expr {$height - 1.0}] [expr {$pd_x + 0.3}] $height \
     vgn  m3 0.0 $vgn_y1 1.0 $vgn_y2 \
     da   m3 0.0 $da_y1 1.0 $da_y2 \
-    vg   m3 [expr {$width - 1.0}] $vg_y1 $width $vg_y2 \
-    vcp  m2 [expr {$centre - 0.3}] [expr {$height - 1.0}] [expr {$centre + 0.3}] $height \
+    vg   m3 13.5 $vg_y1 14.5 $vg_y2 \
+    vcp  m2 [expr {$vcp_x - 0.3}] [expr {$height - 1.0}] [expr {$vcp_x + 0.3}] $height \
     vr   m3 [expr {$centre - 1.5}] $vr_y1 [expr {$centre + 1.5}] $vr_y2]
 set index 0
 foreach {name layer x1 y1 x2 y2} $ports {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
     port make [incr index]
+}
+
+# inner nets, named in the extracted netlist
+set inner [list \
+    sa  m1 100.0 [expr {$sa_y - 0.15}] 101.0 [expr {$sa_y + 0.15}] \
+    sb  m1 100.0 [expr {$sb_y - 0.15}] 101.0 [expr {$sb_y + 0.15}] \
+    pdb m2 183.0 [expr {$pdb_y - 0.3}] 184.0 [expr {$pdb_y + 0.3}]]
+foreach {name layer x1 y1 x2 y2} $inner {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
 }
 
 select top cell
