@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SAMPLES ?= 0
 BENCHES := top gmr comp loop ramp pdrel pulse line noise wells model
-LEAVES  := gb_rdeg gb_core gb_ota gb_startup
+LEAVES  := gb_rdeg gb_core gb_ota gb_startup gb_dist
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

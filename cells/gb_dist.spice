@@ -107,26 +107,4 @@ xcl_snk5   snk_mid5  snk_mid5  pd        vss       sky130_fd_pr__nfet_01v8      
 xcl_snk6   snk_mid6  snk_mid6  pd        vss       sky130_fd_pr__nfet_01v8      w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcl_snk7   snk_mid7  snk_mid7  pd        vss       sky130_fd_pr__nfet_01v8      w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ------------------------------------------------------------------------------
-* Wire capacitance
-* ------------------------------------------------------------------------------
-
-cw_vcp     vcp       vss  40f   $ 200 um to every PMOS cascode and the core
-cw_vcn     vcn       vss  40f   $ 200 um along the sink row
-cw_vgnd    vgnd      vss  40f   $ 200 um along the sink row
-cw_feed    feed_mid  vss  2f    $ local strap
-cw_ref     ref_mid   vss  2f    $ local strap
-cw_snk0    snk_mid0  vss  2f    $ local strap
-cw_snk1    snk_mid1  vss  2f    $ local strap
-cw_snk2    snk_mid2  vss  2f    $ local strap
-cw_snk3    snk_mid3  vss  2f    $ local strap
-cw_snk4    snk_mid4  vss  2f    $ local strap
-cw_snk5    snk_mid5  vss  2f    $ local strap
-cw_snk6    snk_mid6  vss  2f    $ local strap
-cw_snk7    snk_mid7  vss  2f    $ local strap
-cw_src0    src_mid0  vss  2f    $ local strap
-cw_src1    src_mid1  vss  2f    $ local strap
-cw_src2    src_mid2  vss  2f    $ local strap
-cw_src3    src_mid3  vss  2f    $ local strap
-
 .ends gb_dist
