@@ -402,19 +402,32 @@ hwire metal1 $vdd_mid 80.5 [expr {$well_left + 0.5}] 0.23
 # ------------------------------------------------------------------------------
 # Bypass capacitors
 # ------------------------------------------------------------------------------
-# One 30 um unit each over the sink row, bottom plates on vss through the
-# rail above, top plates up to the tracks on met4.
+# One 30 um unit each over the sink row, top plates up to the tracks on met4.
+# The vcn unit's bottom plate is on vss through the rail above. The vcp
+# unit's bottom plate is on vdd, from the kit cell's met4 strip at its east
+# side up to the vdd rail of the level-shift pfets.
 set cap_y 19.5
 foreach {name x net} {xbypass_p 27.0 vcp xbypass_n 60.0 vcn} {
     place sky130_fd_pr__cap_mim_m3_1 $name $x $cap_y {w 30 l 30}
-    rect metal3 [expr {$x - 12}] [expr {$cap_y + 15}] [expr {$x + 12}] [expr {$vss_high + 0.3}]
-    foreach offset {-10 0 10} {
-        via via1 [expr {$x + $offset}] $vss_high
-        via via2 [expr {$x + $offset}] $vss_high
-    }
     vwire metal4 [expr {$x - 5}] [expr {$cap_y + 14}] [expr {$track($net) + 0.3}] 1.0
     via via3 [expr {$x - 5}] $track($net)
 }
+
+rect metal3 48.0 [expr {$cap_y + 15}] 72.0 [expr {$vss_high + 0.3}]
+foreach x {50.0 60.0 70.0} {
+    via via1 $x $vss_high
+    via via2 $x $vss_high
+}
+
+set plate_x 42.67
+vwire metal4 $plate_x [expr {$cap_y + 10}] [expr {$vdd_mid + 0.3}] 0.48
+hwire metal4 $vdd_mid [expr {$plate_x - 0.24}] 53.8 0.6
+via via3 53.5 $vdd_mid
+rect metal3 53.2 [expr {$vdd_mid - 0.3}] 54.5 [expr {$vdd_mid + 0.3}]
+via via2 54.2 $vdd_mid
+rect metal2 53.9 [expr {$vdd_mid - 0.3}] 55.0 [expr {$vdd_mid + 0.3}]
+via via1 54.7 $vdd_mid
+rect metal1 54.4 [expr {$vdd_mid - 0.2}] 55.0 [expr {$vdd_mid + 0.2}]
 
 # ------------------------------------------------------------------------------
 # Links between the blocks
