@@ -29,9 +29,9 @@ xpull1   kick   vg   pull1  vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0
 xpull2   pull1  vg   pull2  vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull3   pull2  vg   pull3  vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull4   pull3  vg   vss    vss    sky130_fd_pr__nfet_01v8     w=0.5  l=20  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcpull1  pull1  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 55 fF
-xcpull2  pull2  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcpull3  pull3  vss  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcpull1  pull1  vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ 77 fF
+xcpull2  pull2  vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcpull3  pull3  vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * ------------------------------------------------------------------------------
 * Injector

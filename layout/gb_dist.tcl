@@ -92,7 +92,7 @@ set vgn_y            85.5
 set vcp_y            93.52
 
 # tracks above the level shift
-array set track {vgnd 66.0 pd 67.0 pdb 68.0 vcn 69.0 vcp 70.0 vgn 71.0}
+array set track {vgnd 66.0 pd 67.0 vcn 68.0 pdb 69.0 vcp 70.0 vgn 71.0}
 
 # verticals between the blocks
 set vcn_x            0.8

@@ -88,9 +88,9 @@ box -10.9um 1.415um 17.3um 1.585um
 sky130::mcon_draw
 
 # p-tap ring on vss
-box -11.2um -21.6um 14.6um -8.0um
+box -11.2um -22.4um 14.6um -8.0um
 sky130::subconn_guard_draw
-box 14.515um -21.3um 14.685um -8.3um
+box 14.515um -22.1um 14.685um -8.3um
 sky130::mcon_draw vert
 
 # ------------------------------------------------------------------------------
@@ -189,7 +189,7 @@ rect metal3 -9.69 -8.225 -9.31 -1.635
 # island beside each array.
 proc mim {name x0 y0} {
     box values 0 0 0 0
-    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 5 l 5}]
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 6 l 6}]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
     select cell $name
     move to ${x0}um ${y0}um
@@ -214,7 +214,7 @@ proc tap_plate {x0 y0 island_x y {from_link 1}} {
 }
 
 set mim_a {-7.8 -14.0}
-set mim_b {-7.8 -20.6}
+set mim_b {-7.8 -21.7}
 set mim_c { 3.7 -16.5}
 mim xcpull1 {*}$mim_a
 mim xcpull3 {*}$mim_b
@@ -229,11 +229,11 @@ tap_plate {*}$mim_c 1.25 -14.1 0
 
 # bottom plates to the vss ring on metal2
 foreach {x0 y0} [concat $mim_a $mim_b $mim_c] {
-    via2 [expr {$x0 + 5.85}] [expr {$y0 + 1.0}]
+    via2 [expr {$x0 + 6.85}] [expr {$y0 + 1.0}]
 }
-rect metal2 [expr {-7.8 + 5.7}] -21.15 [expr {-7.8 + 6.0}] -13.0
-rect metal2 [expr {3.7 + 5.7}] -21.15 [expr {3.7 + 6.0}] -15.3
-rect metal2 [expr {-7.8 + 5.7}] -21.15 14.75 -20.85
+rect metal2 [expr {-7.8 + 6.7}] -21.15 [expr {-7.8 + 7.0}] -13.0
+rect metal2 [expr {3.7 + 6.7}] -21.15 [expr {3.7 + 7.0}] -15.3
+rect metal2 [expr {-7.8 + 6.7}] -21.15 14.75 -20.85
 via1 14.6 -21.0
 
 # ------------------------------------------------------------------------------
