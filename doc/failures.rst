@@ -543,3 +543,101 @@ a foreach loop a ``$var`` followed by ``.`` or ``_`` is read as a longer name.
 ``meas avg`` with ``from`` after ``to`` returns 0 without an error. The line bench
 prints its values with ``print``, writes names as ``{$var}``, and the post
 refuses a zero current.
+
+8.12 Pull-down capacitors too small at a crossing corner
+--------------------------------------------------------
+
+With 5 x 5 um MIMs on the pull-down's inner nets, pd release at ss, -40 C,
+1.62 V with res low (ss_cold_rlow, five extracted leaves) took pull2 298 mV
+below vss, 2 mV inside the row. vg undershoots to about 0.13 V there, so the
+stack turns fully off and the charge stays on its inner nets. The MIMs are
+now 6 x 6 um, which gives 267.5 mV at that corner and 203.4 mV at ss_cold.
+
+8.13 pdb kicked below vss by the pd track
+-----------------------------------------
+
+On the extracted gb_dist, pdb fell 249 mV below vss at pd release
+(ss_cold), because its metal3 track ran next to the pd track for about
+60 um (8.3 fF between them against 4.7 fF to vss) and the 1 ns pd edge
+coupled into it before the inverter could hold it. The vcn track now runs
+between them (4.3 fF left), and pdb stays within 0.2 V.
+
+9. Layout of the distribution and the redrawn leaves
+====================================================
+
+9.1 Implant spacing at the source clamps
+----------------------------------------
+
+KLayout's nsdm.1 rule found the n-implant of the source clamps 0.375 um from
+the implant of the n-well rings, against 0.38 um. The mains' ring moved down
+and the cascodes' ring up by 0.2 um each.
+
+9.2 Notches in metal1 and metal3
+--------------------------------
+
+The dummy gate line of the source row ended 0.05 um short of the links to
+the end contacts, which left a metal1 notch, and two 0.4 um metal3 segments
+of the vgnd route that both ended on their centre lines left a step at the
+corner. The gate line now runs over the end contacts, and each segment runs
+on by half its width.
+
+9.3 Diffusion too far from a substrate tap
+------------------------------------------
+
+Magic's LU.2 rule flagged the sink mains' drain ends 21 um from the ring's
+top side, the top of the vcn diode, and the source clamps about 24 um from
+the sink ring. Tap strips were added between the sink mains and beside the
+diode, joined to the ring on li, and taps between the source clamps are
+wired to vss on metal3.
+
+9.4 vcn feed drain left open
+----------------------------
+
+When the device table of gb_dist was tidied, the drain drop of xshift_ni
+moved to the device centre at 77.0 um while the vcn track still ended at
+76.2 um. LVS reported 38 nets against 37, and the track was lengthened.
+
+9.5 Copy bench read the reference low
+-------------------------------------
+
+A copy of the reference main alone missed the 17 nA that the reference's
+release clamp leaks to pd at ff_hot, so the sinks read 1.1% above the
+reference. The current into the reference is the main's plus the clamp's,
+so the dist_copy bench now reads the feeder current instead.
+
+9.6 One multi-finger device and its extracted fingers differ
+------------------------------------------------------------
+
+Under the sign-off's ngspice settings, one pfet_01v8 of w=8 nf=4 and four
+separate devices of w=2 carry 0.4207 uA and 0.4171 uA at ss_cold (0.86%
+apart), 0.39% apart at ff_hot, and the same at tt. The schematic draws each
+main with nf=4 and extraction gives four devices, so a schematic copy of the
+feeder read 0.86% off the extracted sources. The dist_copy bench copies the
+one-finger cascode instead, which has the same form in both netlists. Every
+row on the extracted leaves compares devices of one form, and gm*R at
+ss_cold moved from 1.3572 (gb_dist as its schematic) to 1.3482 (extracted)
+for this reason. The older note that w=5 nf=2 equals two devices of w=2.5
+holds at tt only.
+
+9.7 Conduction window of the copy bench
+---------------------------------------
+
+With vg held at vdd - 1.27 V the branches carry only 0.42 uA at ss_cold,
+which a first window of 0.5 to 2 uA rejected. The window is 0.2 to 5 uA,
+and a dead branch reads picoamperes.
+
+9.8 Cc's top plate missed in the turned array
+---------------------------------------------
+
+gb_core's capacitor arrays are now the kit's columns turned on their side.
+The top plate then reaches the end of the array only through a 0.52 um strip
+at mid-height, and the full plate starts 0.995 um in, so the met4 link drawn
+at the end missed it and LVS found da without its top plate. The link runs
+1.5 um into the array, and C(vg)'s vdd link was moved the same way.
+
+9.9 vcp capacitor's bottom plate moved to vdd
+---------------------------------------------
+
+The vcp bypass was first drawn with its bottom plate on the vss rail like the
+vcn bypass. With the plate returned to vdd (note 8.8) it reaches the vdd rail
+of the level-shift pfets on metal4 from the kit cell's bottom-plate strip.
