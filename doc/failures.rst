@@ -634,10 +634,3 @@ The top plate then reaches the end of the array only through a 0.52 um strip
 at mid-height, and the full plate starts 0.995 um in, so the met4 link drawn
 at the end missed it and LVS found da without its top plate. The link runs
 1.5 um into the array, and C(vg)'s vdd link was moved the same way.
-
-9.9 vcp capacitor's bottom plate moved to vdd
----------------------------------------------
-
-The vcp bypass was first drawn with its bottom plate on the vss rail like the
-vcn bypass. With the plate returned to vdd (note 8.8) it reaches the vdd rail
-of the level-shift pfets on metal4 from the kit cell's bottom-plate strip.
