@@ -10,7 +10,8 @@ together. The crossing corners below take them apart, at the ends of the
 specification's ranges, and run the shortest bench of each block once:
 gmr for the core and resistor, loop for the OTA, pdrel for the start-up, and
 comp and top for the distribution. They are run by ``make crossings``
-outside CI, on the schematic of every block.
+outside CI, on the same netlists as the sign-off: the five drawn leaves
+extracted with their capacitance and the top netlist.
 
 The corners are listed in the following table.
 
@@ -63,11 +64,13 @@ after release (failure note 5.6), and the load is now nfet_01v8_lvt. A
 second run with the lvt load, made before R and the M1 unit took their
 frozen sizes, settled within 15.6 us at every crossing.
 
-1.2 Run at the frozen sizes
----------------------------
+1.2 Run at the sizes of the first layout
+----------------------------------------
 
 The table gives every figure of ``make crossings`` with the lvt load, the
-M1 unit of 176/1 and R of eight 1.41 x 27.6 um units, on the schematic. The
+M1 unit of 176/1 and R of eight 1.41 x 27.6 um units, on the schematic,
+before the release repair. Its rail excursion covers only da, vg, vgn, vcp,
+vcn, vr and kick. The
 output current is PTAT over 1/R, so the twelve outputs move with temperature
 and resistance by design. Only their spread is held at these corners. The
 rows iout_min and iout_max hold the outputs at tt alone, so signoff prints
@@ -147,14 +150,98 @@ degrees of phase margin, settling within 50 us with under 100 nA of
 start-up current, inner nodes within 300 mV of the rails, and sinks within
 2% over their compliance range. No crossing case needed a row of its own.
 
+1.3 Run on five extracted leaves
+--------------------------------
+
+The table gives every figure of ``make crossings`` with the release repair,
+the mains of 8/20, the OTA tail of 3/20, both bypass capacitors moved and
+gb_dist drawn, on the five extracted leaves. The rail excursion now covers
+every inner net of the five leaves and every junction, and names the worst
+net. As before, iout_min and iout_max are printed as missed at three corners
+because they hold the outputs at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm*R
+     - Phase margin (deg)
+     - Settling after pd (us)
+     - Start-up current (nA)
+     - Rail excursion (mV)
+     - Sink compliance (%)
+     - Output (uA)
+     - Spread (%)
+   * - ss_cold_rlow
+     - 1.3443
+     - 74.10
+     - 15.40
+     - 0.14
+     - 267.5 (pull2)
+     - 0.077
+     - 0.963
+     - 0.017
+   * - ff_hot_low
+     - 1.3514
+     - 71.75
+     - 12.78
+     - 0.39
+     - 183.1 (pull2)
+     - 0.093
+     - 1.344
+     - 0.003
+   * - ff_hot_rhigh
+     - 1.3555
+     - 73.27
+     - 16.59
+     - 49.0
+     - 73.5 (vgn)
+     - 0.102
+     - 1.003
+     - 0.001
+   * - sf_cold_low
+     - 1.3458
+     - 74.86
+     - 17.72
+     - 0.18
+     - 206.6 (pull2)
+     - 0.115
+     - 0.811
+     - 0.011
+   * - fs_hot_low
+     - 1.3535
+     - 72.64
+     - 13.83
+     - 0.30
+     - 170.1 (pull2)
+     - 0.075
+     - 1.153
+     - 0.008
+   * - ss_hot_low
+     - 1.3496
+     - 72.15
+     - 16.19
+     - 0.20
+     - 198.0 (pull2)
+     - 0.069
+     - 1.160
+     - 0.007
+
+Every block works at every crossing and every figure meets the row that
+holds it at the sign-off corners. The closest is the excursion at
+ss_cold_rlow, where pull2 in the start-up pull-down falls 267.5 mV below
+vss. A first run with 5 x 5 um capacitors on the pull-down read 298 mV
+there (failure note 8.12), and the capacitors are now 6 x 6 um.
+
 2. Mismatch over 300 samples
 ============================
 
 The 30-seed rows of the specification estimate sigma within a factor of
 about 1.2 at 95% confidence. The top bench was therefore run once with 300
-fixed seeds at tt by ``make mismatch-long``, outside CI, with the four drawn
-leaves extracted and gb_dist as its schematic. The interval is the
-chi-square interval of sigma, with the mean of 300 samples taken as exact.
+fixed seeds at tt by ``make mismatch-long``, outside CI, with all five
+leaves extracted, the mains at 8/20 and the other sizes as signed off. The
+interval is the chi-square interval of sigma, with the mean of 300 samples
+taken as exact. The aim for this run was a worst output of at most 1.05%.
 
 The table gives sigma over mean of every output with its 95% interval.
 
@@ -165,43 +252,52 @@ The table gives sigma over mean of every output with its 95% interval.
      - Sigma/mean (%)
      - 95% interval (%)
    * - isnk0
-     - 1.111
-     - 1.029 to 1.208
+     - 0.970
+     - 0.898 to 1.054
    * - isnk1
-     - 1.187
-     - 1.099 to 1.291
+     - 0.923
+     - 0.854 to 1.003
    * - isnk2
-     - 1.166
-     - 1.080 to 1.268
+     - 0.984
+     - 0.911 to 1.070
    * - isnk3
-     - 1.159
-     - 1.073 to 1.260
+     - 0.941
+     - 0.871 to 1.023
    * - isnk4
-     - 1.154
-     - 1.069 to 1.255
+     - 1.000
+     - 0.926 to 1.087
    * - isnk5
-     - 1.213
-     - 1.123 to 1.319
+     - 0.962
+     - 0.891 to 1.046
    * - isnk6
-     - 1.163
-     - 1.077 to 1.264
+     - 0.942
+     - 0.872 to 1.024
    * - isnk7
-     - 1.154
-     - 1.069 to 1.255
+     - 0.964
+     - 0.893 to 1.048
    * - isrc0
-     - 1.049
-     - 0.971 to 1.140
+     - 0.874
+     - 0.809 to 0.950
    * - isrc1
-     - 1.031
-     - 0.954 to 1.120
+     - 0.870
+     - 0.806 to 0.946
    * - isrc2
-     - 1.067
-     - 0.988 to 1.160
+     - 0.843
+     - 0.781 to 0.917
    * - isrc3
-     - 0.986
-     - 0.913 to 1.072
+     - 0.901
+     - 0.834 to 0.980
 
-The worst output, isnk5, has an upper bound of 1.32%, below the 1.5% limit,
-so no device was enlarged. An earlier 300-sample run on the schematic of
-every block, with the OTA's first nfet_01v8 load and R at 55.7 kOhm, gave a
-worst output of 1.150% (isnk3, 1.065 to 1.250%).
+The worst output, isnk4, reads 1.000% (upper bound 1.087%), which meets the
+1.05% aim. A 300-sample run on the schematic of every block, made before
+the bypass capacitors and the OTA tail took their final sizes, gave 1.040%
+worst (isnk6). Only the PMOS mains on vg were doubled. The sink devices
+already stand at the model's L = 20 um, where a wider device lowers its
+threshold mismatch but raises its gm/I about as much. Doubling M1 and M2 at
+the same inversion level would have doubled the pair's three wells for
+about 0.08 percentage point in the error model's breakdown (0.97 against
+0.89% for the worst sink).
+
+The earlier 300-sample runs gave a worst output of 1.213% (isnk5, 1.123 to
+1.319%) with the mains at 5/16 and four extracted leaves, and 1.150% (isnk3)
+on the schematic of every block with the OTA's first nfet_01v8 load.
