@@ -281,7 +281,8 @@ and the mismatch margin answer, with the run that covers each.
        45 mV and the OTA tail and start-up sense on vg would lose a quarter
        of their current.
      - major
-     - The mains are 8/20 in four 2 um fingers. The OTA tail is 2.5/20
-       (0.30 uA at tt) and the start-up sense was resized with the
+     - The mains are 8/20 in four 2 um fingers. The OTA tail is 3/20
+       (0.34 uA at tt, 0.105 V/us on Cc at ss_cold with the capacitor
+       high) and the start-up sense was resized with the
        pull-down (failure note 8.6).
      - loop and pdrel at ss_cold, make mismatch-long.

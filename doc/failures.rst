@@ -634,3 +634,14 @@ The top plate then reaches the end of the array only through a 0.52 um strip
 at mid-height, and the full plate starts 0.995 um in, so the met4 link drawn
 at the end missed it and LVS found da without its top plate. The link runs
 1.5 um into the array, and C(vg)'s vdd link was moved the same way.
+
+8.14 OTA slew taken at the typical Cc
+-------------------------------------
+
+The tail was first resized to 2.5/20 for 0.30 uA at tt, which gave 0.21 uA
+at ss_cold. Cc is 2.0 pF at the typical capacitor corner but 2.28 pF at
+ss_cold, where the capacitor corner is high, so the slew was 0.092 V/us and
+not the 0.105 V/us that the typical Cc suggests (note 1.4 made the same
+assumption). The tail is 3/20: 0.340 uA at tt, within the 0.25 to 0.35 uA
+band, and 0.239 uA at ss_cold, which slews Cc at 0.105 V/us (schematic
+operating point).

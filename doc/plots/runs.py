@@ -11,7 +11,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 PLOTS = os.path.join("build", "plots")
 CONFIG = os.path.join("signoff", "granite_bias.toml")
-DRAWN = ["gb_core", "gb_rdeg", "gb_ota", "gb_startup"]
+DRAWN = ["gb_core", "gb_rdeg", "gb_ota", "gb_startup", "gb_dist"]
 JOBS = 2
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))

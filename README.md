@@ -9,9 +9,8 @@ settles where I·R = n·UT·ln 4 and a device of the unit's size biased by any
 output has gm·R close to ln 4 at every corner. A PMOS-input five-transistor
 OTA forces the two drain voltages equal, a start-up injector lifts the loop
 out of its zero-current state, and a cascoded distribution delivers eight
-1 uA sinks and four 1 uA sources. The core, resistor, OTA and start-up are
-drawn in Magic from the kit's device generators. The distribution is still a
-schematic with estimated wire loads.
+1 uA sinks and four 1 uA sources. All five blocks are drawn in Magic from the
+kit's device generators, and every bench runs on their extracted layouts.
 
 ## 1 Block diagram
 
@@ -50,10 +49,10 @@ The top cell has the following pins.
 ## 3 Results
 
 Every figure below comes from one `signoff run signoff/granite_bias.toml`
-of this revision (in `.ci/run` on a clean clone), with the four drawn leaves
-(gb_core, gb_rdeg, gb_ota, gb_startup) extracted with their capacitance and
-gb_dist as its schematic with junction areas and estimated wire
-capacitance. Corners are tt (1.8 V, 27 C), ss_cold (ss,
+of this revision (in `.ci/run` on a clean clone), with the five drawn leaves
+(gb_core, gb_rdeg, gb_ota, gb_startup, gb_dist) extracted with their
+capacitance and the top netlist with estimated wire capacitance between
+them. Corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap
 low). The worst value over the corners that the row names is given, with the
 corner where it occurs. The first table has one row for each row of the
@@ -61,40 +60,52 @@ specification.
 
 | Row | Limit | Result | Worst at | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| iout_min | at least 0.9 uA | 1.0013 uA | tt | top | extracted leaves | met |
-| iout_max | at most 1.1 uA | 1.0014 uA | tt | top | extracted leaves | met |
-| iq | at most 14 uA | 4.36 uA | tt | top | extracted leaves | met |
-| iout_spread | at most 10% | 0.017% | ss_cold | top | extracted leaves | met |
-| gm_r_typical | 1.3378 to 1.3655 | 1.352 | tt | gmr | extracted leaves | met |
-| gm_r | 1.2836 to 1.418 | 1.3496 to 1.3520 | ff_hot, tt | gmr | extracted leaves | met |
-| mismatch_isnk0..7 | sigma/mean at most 1.5% | 1.07 to 1.31% | tt, 30 seeds | top | extracted leaves | met |
-| mismatch_isrc0..3 | sigma/mean at most 1.5% | 1.17 to 1.31% | tt, 30 seeds | top | extracted leaves | met |
-| sink_compliance | at most 2% | 0.094% | ss_cold | comp | extracted leaves | met |
-| loop_pm | at least 55 deg | 74.1 deg | ff_hot | loop | extracted leaves | met |
-| settle_ramp | at most 50 us | 14.0 us | ss_cold, 10 us ramp | ramp | extracted leaves | met |
-| startup_current_ramp | at most 100 nA | 14.6 nA | ff_hot | ramp | extracted leaves | met |
-| settle_pd | at most 50 us | 15.2 us | ss_cold | pdrel | extracted leaves | met |
-| startup_current_pd | at most 100 nA | 14.6 nA | ff_hot | pdrel | extracted leaves | met |
-| model_gm_r | at most 1.5 pp | 0.47 pp | ss_cold | model | model against extracted leaves | met |
+| iout_min | at least 0.9 uA | 1.0018 uA | tt | top | extracted leaves | met |
+| iout_max | at most 1.1 uA | 1.0019 uA | tt | top | extracted leaves | met |
+| iq | at most 14 uA | 4.40 uA | tt | top | extracted leaves | met |
+| iout_spread | at most 10% | 0.018% | ss_cold | top | extracted leaves | met |
+| gm_r_typical | 1.3378 to 1.3655 | 1.3525 | tt | gmr | extracted leaves | met |
+| gm_r | 1.2836 to 1.418 | 1.3482 to 1.3530 | ss_cold, ff_hot | gmr | extracted leaves | met |
+| mismatch_isnk0..7 | sigma/mean at most 1.5% | 0.86 to 1.04% | tt, 30 seeds | top | extracted leaves | met |
+| mismatch_isrc0..3 | sigma/mean at most 1.5% | 0.81 to 0.89% | tt, 30 seeds | top | extracted leaves | met |
+| sink_compliance | at most 2% | 0.097% | ss_cold | comp | extracted leaves | met |
+| loop_pm | at least 55 deg | 71.7 deg | ff_hot | loop | extracted leaves | met |
+| settle_ramp | at most 50 us | 17.7 us | ss_cold, 10 us ramp | ramp | extracted leaves | met |
+| startup_current_ramp | at most 100 nA | 35.0 nA | ff_hot | ramp | extracted leaves | met |
+| settle_pd | at most 50 us | 19.4 us | ss_cold | pdrel | extracted leaves | met |
+| startup_current_pd | at most 100 nA | 35.0 nA | ff_hot | pdrel | extracted leaves | met |
+| model_gm_r | at most 1.5 pp | 0.44 pp | ss_cold | model | model against extracted leaves | met |
 | line_sensitivity (stretch) | at most 1%/V | 0.65%/V | ff_hot | line | extracted leaves | met |
-| output_noise (stretch) | at most 0.5% | 0.097% | ss_cold | noise | extracted leaves, estimate from .noise | met |
+| output_noise (stretch) | at most 0.5% | 0.096% | ss_cold | noise | extracted leaves, estimate from .noise | met |
 
-The design holds rows of its own against junction stress and power-down. No
-inner node (da, vg, vgn, vcp, vcn, vr, kick) may leave the rails by more
-than 0.3 V while the supply ramps, at pd release, or over a 1 us pd pulse
-from the running state. The model's own gm·R is held to the bounds of the
-gm_r row, so that a fault in the core moves a figure of the model too. The
-following table gives these rows.
+The design holds rows of its own against junction stress, power-down and
+supply ripple. No inner net of the five leaves may leave the rails by more
+than 0.3 V, and no junction (p+ against its own n-well, n+ against its own
+p-well, M2's isolated well against its deep n-well) may be forward-biased by
+more than 0.3 V, while the supply ramps, at pd release, or over a 1 us pd
+pulse from the running state. The bench reads the nets and junctions from the
+cell netlists. The supply-rejection row holds every output's change per volt
+of vdd, 100 Hz to 10 MHz, at 100% of the output. The model's own gm·R is held
+to the bounds of the gm_r row, so that a fault in the core moves a figure of
+the model too. The following table gives these rows.
 
 | Row | Limit | Result | Worst at | Bench | Status |
 |---|---|---|---|---|---|
-| rail_excursion_ramp | at most 300 mV | 116 mV (kick) | ff_hot, 1 ms ramp | ramp | met |
-| rail_excursion_pd | at most 300 mV | 80 mV | ff_hot | pdrel | met |
-| rail_excursion_pulse | at most 300 mV | 154 mV (vr) | ff_hot | pulse | met |
-| pd_current | at most 100 nA | 2.6 nA | ff_hot | pdrel | met |
-| settle_pulse | at most 50 us | 15.1 us | ss_cold | pulse | met |
-| startup_current_pulse | at most 100 nA | 14.6 nA | ff_hot | pulse | met |
-| gm_r_model | 1.2836 to 1.418 | 1.3453 to 1.3514 | ss_cold, ff_hot | model | met |
+| rail_excursion_ramp | at most 300 mV | 203.5 mV (pull2) | ss_cold, 10 us ramp | ramp | met |
+| rail_excursion_pd | at most 300 mV | 201.5 mV (pull2) | ss_cold | pdrel | met |
+| rail_excursion_pulse | at most 300 mV | 203.4 mV (pull2) | ss_cold | pulse | met |
+| pd_current | at most 100 nA | 2.7 nA | ff_hot | pdrel | met |
+| settle_pulse | at most 50 us | 19.2 us | ss_cold | pulse | met |
+| startup_current_pulse | at most 100 nA | 35.0 nA | ff_hot | pulse | met |
+| supply_rejection | at most 100 %/V | 58.1 %/V | ss_cold, 316 kHz | psrr | met |
+| gm_r_model | 1.2836 to 1.418 | 1.3423 to 1.3549 | ss_cold, ff_hot | model | met |
+
+Before the release repair the nets between the long mains and their
+cascodes reached 5.6 V below vss at pd release (ff_hot), which the old rows,
+watching seven named nets, did not see (Granite-bias design failures, note 8.1). The
+supply-rejection figures at 100 kHz are 24 to 40 %/V for the sinks and 18 to
+48 %/V for the sources, and at 1 MHz 19 to 25 %/V and 37 to 45 %/V
+(Granite-bias datasheet, section 6).
 
 Each drawn leaf is signed off alone by its own configuration (kind analog):
 zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS
@@ -104,12 +115,17 @@ extracted layout.
 
 | Leaf | Row | Limit | Result | Area |
 |---|---|---|---|---|
-| gb_core | mirror_ratio | 0.99 to 1.01 | 1.000 to 1.001 | 9120 um2 |
+| gb_core | mirror_ratio | 0.99 to 1.01 | 1.000 to 1.001 | 13522 um2 |
 | gb_core | pair_ratio | 3.96 to 4.04 | 4.000 to 4.003 | |
 | gb_rdeg | unit_ratio | 7.84 to 8.16 | 8.000 | 665 um2 |
-| gb_ota | offset | -5 to 5 mV | 1.04 to 3.58 mV | 489 um2 |
-| gb_startup | inject_ua | at least 2 uA | 2.75 uA (ss_cold) | 716 um2 |
+| gb_ota | offset | -5 to 5 mV | 0.58 to 3.33 mV | 561 um2 |
+| gb_startup | inject_ua | at least 2 uA | 2.52 uA (ss_cold) | 740 um2 |
 | gb_startup | off_na | at most 20 nA | 0.002 nA | |
+| gb_dist | copy_error | at most 2% | 0.014 to 0.208% | 11518 um2 |
+
+The five leaves cover 27006 um2 before the top level is placed. copy_error
+is the worst sink against the sink reference's feed and source against the
+feeder, with the gates held by the bench.
 
 The model bench runs block simulations of the extracted leaves at each
 corner (the M1 unit's I-V over temperature, R, the mirror and output copies,
@@ -120,19 +136,19 @@ following table gives its figures from the same run.
 
 | Corner | gm·R, model | gm·R, transistors | Error | n | IC of the replica |
 |---|---|---|---|---|---|
-| tt | 1.3496 | 1.3520 | -0.18 pp | 1.460 | 0.043 |
-| ss_cold | 1.3453 | 1.3517 | -0.47 pp | 1.468 | 0.056 |
-| ff_hot | 1.3514 | 1.3496 | +0.13 pp | 1.460 | 0.041 |
+| tt | 1.3503 | 1.3525 | -0.16 pp | 1.460 | 0.043 |
+| ss_cold | 1.3423 | 1.3482 | -0.44 pp | 1.467 | 0.056 |
+| ff_hot | 1.3549 | 1.3530 | +0.14 pp | 1.460 | 0.041 |
 
-The model also predicts the output spread (1.15% for a sink and 1.03% for a
-source at tt, against 1.07 to 1.31% and 1.17 to 1.31% in the 30-seed rows)
-and estimates the output noise (0.13% at tt for isnk0, against 0.085% from
+The model also predicts the output spread (1.02% for a sink and 0.89% for a
+source at tt, against 0.86 to 1.04% and 0.81 to 0.89% in the 30-seed rows)
+and estimates the output noise (0.13% at tt for isnk0, against 0.084% from
 the noise bench). The datasheet, doc/datasheet.rst, gives every row, the
 model beside the transistors, the areas and the main curves.
 
 The four planted faults are caught: M2's body on vss in the left M2 well
-(schematic and layout) moves gm_r_typical to 1.205 and the model's
-gm_r_model to 1.203, an injector held off (schematic and layout) leaves
+(schematic and layout) moves gm_r_typical to 1.206 and the model's
+gm_r_model to 1.201, an injector held off (schematic and layout) leaves
 pdrel unsettled, and a series link of gb_rdeg that skips one unit fails LVS
 of gb_rdeg.
 
@@ -141,11 +157,14 @@ The isolated wells' junctions are carried in the top netlist as capacitors
 capacitance that extraction of gb_core gives), because the kit's pw2dn card
 puts about 1e-12 ohm in series with the junction and ngspice then cannot
 solve the vr node. The wells bench (`make wells`) holds the kit diodes alone
-at the drawn size. It has no row, so `signoff run` notes it as not run. This
-item stays open in signoff/pending.
+at the drawn size. It has no row, so `signoff run` does not judge it. This
+item stays open in signoff/pending, with the trim mode and the drawn macro,
+which are not built yet.
 
 The crossing corners and a 300-sample mismatch run are recorded in
-doc/crossings.rst.
+doc/crossings.rst, both on the five extracted leaves. Over 300 seeds the
+worst output is isnk4 at 1.000% sigma over mean (95% interval 0.926 to
+1.087%), against a design aim of 1.05%.
 
 ## 4 Use
 
@@ -157,15 +176,15 @@ every miss is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make layout` | the four drawn leaves from their Magic scripts, into build/layout |
-| `make sim` | the top bench at tt (the twelve currents) and the gmr bench at tt (gm·R) |
+| `make layout` | the five drawn leaves from their Magic scripts, into build/layout |
+| `make sim` | the layouts, then the top bench at tt (the twelve currents) and the gmr bench at tt (gm·R) |
 | `make check` | the layouts, then `signoff run` on every configuration in signoff/, then the tests |
-| `make BENCH CORNER=ss_cold` | one bench at one corner while designing (top, gmr, comp, loop, ramp, pdrel, pulse, line, noise, wells, model) |
-| `make crossings` | the shortest bench of each block at six crossing corners, on the schematic, outside CI |
+| `make BENCH CORNER=ss_cold` | one bench at one corner while designing (top, gmr, comp, loop, ramp, pdrel, pulse, line, psrr, noise, wells, model), after the layouts |
+| `make crossings` | the shortest bench of each block at six crossing corners, on the extracted leaves, outside CI |
 | `make mismatch-long` | the top bench with 300 mismatch samples at tt and the spread of each output, outside CI |
 | `make plots` | the datasheet's plots in doc/, from `signoff sim` runs into build/plots and the drawn layouts |
 
-`make check` is the test command, and CI runs it through `.ci/run`.
+`make check` is the test command. CI runs `make sim` and then `make check` through `.ci/run`.
 
 ## 5 Files
 
@@ -173,7 +192,7 @@ every miss is on the list in signoff/pending.
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the top netlist |
 | layout/ | one Magic Tcl script per drawn leaf |
-| benches/ | ngspice testbenches, their loads, fixture and settling run, the replica circuit that the gmr and model benches share, the crossing configuration, and measure.py, which reduces their data to figures |
+| benches/ | ngspice testbenches, their loads, fixture and settling run, the replica circuit that the gmr and model benches share, the crossing configuration, measure.py, which reduces their data to figures, and nets.spice, the list of the IP's nets that measure.py generates from the cells |
 | benches/model/ | the block decks of the model bench |
 | model/ | the error model (granite_bias_model.py) and the model bench's command (block_sims.py) |
 | signoff/ | the sign-off configurations (the whole circuit and each drawn leaf), the locked limits and the list of open items |
