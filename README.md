@@ -60,8 +60,8 @@ specification.
 
 | Row | Limit | Result | Worst at | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| iout_min | at least 0.9 uA | 1.0018 uA | tt | top | extracted leaves | met |
-| iout_max | at most 1.1 uA | 1.0019 uA | tt | top | extracted leaves | met |
+| iout_min | at least 0.9 uA | 1.00175 uA | tt | top | extracted leaves | met |
+| iout_max | at most 1.1 uA | 1.00186 uA | tt | top | extracted leaves | met |
 | iq | at most 14 uA | 4.40 uA | tt | top | extracted leaves | met |
 | iout_spread | at most 10% | 0.018% | ss_cold | top | extracted leaves | met |
 | gm_r_typical | 1.3378 to 1.3655 | 1.3525 | tt | gmr | extracted leaves | met |
