@@ -441,8 +441,8 @@ snk_mid0..7            0.36 V above vdd (10 us ramp)      1.52 V above vdd (10 u
 sa, sb                 0.45 V below vss (sa, 10 us ramp)  0.99 V below vss (sb, pdrel)
 =====================  =================================  ================================
 
-A 20 fF capacitor on each net of the start-up stacks held them within
-0.18 V, which places the cause on femtofarad nets under the models' channel
+In a trial run (10 us ramp at ff_hot, schematic) a 20 fF capacitor on each
+net of the start-up stacks held them within 0.18 V, which places the cause on femtofarad nets under the models' channel
 charge. The repair keeps each of these nets defined: a release clamp
 (nfet_01v8_lvt 0.42/1 from vdd, gate on vgn) on every PMOS main's drain and
 on the OTA tail, a diode clamp to pd on every sink main's drain, the sense

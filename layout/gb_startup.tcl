@@ -142,9 +142,11 @@ rect metal1 13.28 -9.85 14.715 -9.35
 # feed between the switch and the injector
 rect metal1 13.28 -2.0 14.17 -1.6
 
+# the switch's unused top gate contact, grown to the minimum metal1 area
+rect metal1 12.845 -1.385 13.155 -1.1
+
 # pd from the switch gate down to the gate of xpdkick
 rect metal1 12.82 -2.95 13.18 -2.3
-rect metal1 12.845 -1.385 13.155 -1.1
 rect metal1 12.82 -8.94 13.18 -8.45
 via1 13.0 -2.77
 via1 13.0 -8.62
