@@ -9,9 +9,10 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vpd     pd 0 0
+.include trim_pins.spice
 
-xdut vdd 0 vdd pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 granite_bias
+xdut vdd 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5
++ isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 granite_bias
 
 * sinks held by one swept source, each through its own meter
 vsink sink 0 0.9

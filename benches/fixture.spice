@@ -16,11 +16,14 @@ vpd   pd_drive 0 pwl(0 {pdhigh} {trelease} {pdhigh} {trelease+1n} 0
 + {tpulse} 0 {tpulse+1n} {vdd} {tpulse+pulse_width} {vdd} {tpulse+pulse_width+1n} 0)
 rpd   pd_drive pd 1k
 
+* trim pins, code 0 unless the bench sets trim_code
+.include trim_pins.spice
+
 * comparator tails from their own supply
 vload vload 0 {vdd}
 
-xdut vdd_pin 0 vdd_su pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 granite_bias
+xdut vdd_pin 0 vdd_su pd trim0 trim1 trim2 trim3 trim4 trim5
++ isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 granite_bias
 
 xl_isnk0 isnk0 vload sink_load
 xl_isnk1 isnk1 vload sink_load

@@ -13,13 +13,14 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vpd     pd 0 0
+.include trim_pins.spice
 vload   vload 0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Leaves wired as in granite_bias, the OTA output cut open
 * ------------------------------------------------------------------------------
 xcore    vdd 0 pd vgn da vg vcp vr gb_core
-xrdeg    vr 0 gb_rdeg
+xrdeg    vr 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 gb_rdeg
 xota     vdd 0 pd da vg ota_out vg gb_ota
 xstartup vdd 0 pd vg vcp vgn vr gb_startup
 xdist    vdd 0 pd vg vgn vcp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7

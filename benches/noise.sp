@@ -10,10 +10,11 @@
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 10
 vpd     pd 0 0
+.include trim_pins.spice
 vload   vload 0 {vdd}
 
-xdut vdd 0 vdd pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 granite_bias
+xdut vdd 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5
++ isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 granite_bias
 
 * isnk0 through a meter whose current becomes a voltage
 vnoise isnk0_load isnk0 0

@@ -10,10 +10,11 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vpd     pd 0 0
+.include trim_pins.spice
 vload   vload 0 {vdd}
 
-xdut vdd 0 vdd pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 granite_bias
+xdut vdd 0 vdd pd trim0 trim1 trim2 trim3 trim4 trim5
++ isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 granite_bias
 xl_isnk0 isnk0 vload sink_load
 xl_isnk1 isnk1 vload sink_load
 xl_isnk2 isnk2 vload sink_load
@@ -46,7 +47,7 @@ xrep  drep gate 0 0 sky130_fd_pr__nfet_01v8 w=176 l=1 nf=8 ad=25.52 as=31.9 pd=9
 .nodeset v(servo)=0.45
 
 * ------------------------------------------------------------------------------
-* R on a second resistor at 1 uA
+* R on a second resistor at 1 uA, with the loop's code
 * ------------------------------------------------------------------------------
 ir 0 rtop 1u
-xr2 rtop 0 gb_rdeg
+xr2 rtop 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 gb_rdeg

@@ -2,7 +2,8 @@
 * rdeg.spice   Resistance and noise of gb_rdeg at 1 uA
 * ------------------------------------------------------------------------------
 ir 0 rtop dc 1u ac 1
-xr rtop 0 gb_rdeg
+vrdeg_supply rdeg_vdd 0 {vdd}
+xr rtop 0 rdeg_vdd 0 0 0 0 0 0 gb_rdeg
 
 .control
 
