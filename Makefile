@@ -5,12 +5,12 @@ CONFIG  := signoff/granite_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 SAMPLES ?= 0
-BENCHES := top gmr comp loop ramp pdrel pulse line psrr noise wells model
+BENCHES := top gmr comp loop ramp pdrel pulse line psrr noise wells model trim trim_step
 LEAVES  := gb_rdeg gb_core gb_ota gb_startup gb_dist
 PYTHON  ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sim check test pending layout crossings mismatch-long plots $(BENCHES)
+.PHONY: sim check test pending layout crossings clients mismatch-long plots $(BENCHES)
 
 # twelve currents and gm*R at the typical corner, on the drawn leaves
 sim: layout
@@ -46,8 +46,14 @@ pending:
 # shortest bench of each block at the crossing corners, outside CI
 CROSSINGS := ss_cold_rlow,ff_hot_low,ff_hot_rhigh,sf_cold_low,fs_hot_low,ss_hot_low
 crossings: layout
-	signoff sim benches/crossings.toml top gmr comp loop pdrel --corner $(CROSSINGS) \
+	signoff sim benches/crossings.toml top gmr comp loop pdrel trim --corner $(CROSSINGS) \
 		--samples 0 --out build/crossings
+
+# gm*R of client devices on the outputs at the three corners and the
+# crossings, outside CI
+clients: layout
+	signoff sim benches/crossings.toml clients --corner tt,ss_cold,ff_hot,$(CROSSINGS) \
+		--samples 0 -j 2 --out build/clients
 
 # 300 mismatch samples of the top bench at tt, outside CI
 mismatch-long: layout

@@ -91,47 +91,51 @@ xsw0     seg0  gate0 vss   vss   sky130_fd_pr__nfet_01v8     w=80   l=0.15 nf=8 
 * Gate drivers
 * ------------------------------------------------------------------------------
 
-* Each gate edge lasts 130 to 310 ns, so that the switches' channel charge
-* leaves the string gently. The slow stage is a 0.42/12 pfet over two 0.5/20
-* nfets in series; W = 0.42 um at L = 20 um fails the operating point at ss.
-* trim0..4 close their switches when high; trim5 bypasses the 32-LSB segment
-* when low, through one inversion more.
-xinp0    inv0  trim0 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinn0    inv0  trim0 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslowp0  gate0 inv0  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslown0  gate0 inv0  stack0 vss sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-xslows0  stack0 inv0  vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Each switch gate carries a 10 um MIM to vss and is driven by a weak
+* inverter, so that its edge lasts 90 to 300 ns and the switches' channel
+* charge leaves the string gently. The MIM also takes the channel charge of
+* the weak inverter, which drove the gate 0.6 V past the rails with 20 um
+* devices and no capacitor. The driver has no stacked devices, because the
+* node between two long devices floated volts past the rails. The first
+* stage is 1 um long so that its pfet does not leak 37 nA at ff_hot with
+* its pin high. trim0..4 close their switches when high, and trim5 bypasses
+* the 32-LSB segment when low, through one inversion more.
+xinp0    inv0  trim0 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn0    inv0  trim0 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowp0  gate0 inv0  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslown0  gate0 inv0  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgate0  gate0 vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-xinp1    inv1  trim1 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinn1    inv1  trim1 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslowp1  gate1 inv1  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslown1  gate1 inv1  stack1 vss sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-xslows1  stack1 inv1  vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinp1    inv1  trim1 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn1    inv1  trim1 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowp1  gate1 inv1  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslown1  gate1 inv1  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgate1  gate1 vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-xinp2    inv2  trim2 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinn2    inv2  trim2 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslowp2  gate2 inv2  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslown2  gate2 inv2  stack2 vss sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-xslows2  stack2 inv2  vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinp2    inv2  trim2 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn2    inv2  trim2 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowp2  gate2 inv2  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslown2  gate2 inv2  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgate2  gate2 vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-xinp3    inv3  trim3 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinn3    inv3  trim3 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslowp3  gate3 inv3  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslown3  gate3 inv3  stack3 vss sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-xslows3  stack3 inv3  vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinp3    inv3  trim3 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn3    inv3  trim3 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowp3  gate3 inv3  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslown3  gate3 inv3  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgate3  gate3 vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-xinp4    inv4  trim4 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinn4    inv4  trim4 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslowp4  gate4 inv4  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslown4  gate4 inv4  stack4 vss sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-xslows4  stack4 inv4  vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinp4    inv4  trim4 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn4    inv4  trim4 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowp4  gate4 inv4  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslown4  gate4 inv4  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgate4  gate4 vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-xinp5    inv5  trim5 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xinn5    inv5  trim5 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbufp5   buf5  inv5  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbufn5   buf5  inv5  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslowp5  gate5 buf5  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=12   ad=0.122 as=0.122 pd=1.42 ps=1.42
-xslown5  gate5 buf5  stack5 vss sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
-xslows5  stack5 buf5  vss  vss   sky130_fd_pr__nfet_01v8     w=0.5  l=20   ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinp5    inv5  trim5 vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn5    inv5  trim5 vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbufp5   buf5  inv5  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbufn5   buf5  inv5  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslowp5  gate5 buf5  vdd   vdd   sky130_fd_pr__pfet_01v8     w=0.42 l=4    ad=0.122 as=0.122 pd=1.42 ps=1.42
+xslown5  gate5 buf5  vss   vss   sky130_fd_pr__nfet_01v8     w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcgate5  gate5 vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends gb_rdeg

@@ -12,8 +12,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import granite_bias_model as model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import trim_search  # noqa: E402
+
 BODIES = ROOT / "benches" / "model"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+# production trim conditions, with the corner's process and passives
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
 
 # ------------------------------------------------------------------------------
 # Decks, in order
@@ -36,6 +43,7 @@ DECKS = [
      ["ota_offset_mv", "ota_loop_offset_mv", "ota_tail_ua"]),
 ]
 BIAS = ["op_vgn", "op_da", "op_vg", "op_vcp", "op_vr"]
+CONDITIONS = ["deck_temp", "deck_vdd"]
 
 
 class BlockError(RuntimeError):
@@ -49,16 +57,21 @@ def environment(name):
     return value
 
 
-def write_deck(folder, name, includes, bias, temperature):
+def write_deck(folder, name, includes, bias, temperature, overrides):
     lines = [f"* model block {name}",
              f'.include "{environment("SIGNOFF_HEADER")}"',
              f'.include "{environment("SIGNOFF_NETLIST")}"']
+    lines += overrides
     lines += [f'.include "{ROOT / path}"' for path in includes]
+
+    # analysis temperature, which every body echoes beside its supply
+    lines.append("bdeck_temp deck_temp 0 v = temper")
     if bias:
         lines.append(".param " + " ".join(f"{key}={value!r}" for key, value in bias.items()))
 
     # control variables for the body's sweeps and alters
     lines.append(".control")
+    lines.append("set num_threads=1")
     lines.append(f"set corner_temp = {temperature}")
     lines += [f"set {key} = {value!r}" for key, value in bias.items()]
     lines.append(".endc")
@@ -87,8 +100,16 @@ def parse_values(text, expected, name):
     return {key: values[key] for key in expected}
 
 
-def run_deck(folder, name, includes, expected, bias, temperature):
-    deck = write_deck(folder, name, includes, bias, temperature)
+def check_conditions(values, temperature, supply, name):
+    """Refuse a deck whose analysis ran away from the intended temperature or supply."""
+    if abs(values["deck_temp"] - temperature) > 1e-6:
+        raise BlockError(f"{name}: analysis at {values['deck_temp']:g} C, not {temperature:g} C")
+    if abs(values["deck_vdd"] - supply) > 1e-6 * supply:
+        raise BlockError(f"{name}: supply at {values['deck_vdd']:g} V, not {supply:g} V")
+
+
+def run_deck(folder, name, includes, expected, bias, temperature, supply, overrides=()):
+    deck = write_deck(folder, name, includes, bias, temperature, list(overrides))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)
     (folder / f"model_{name}.log").write_text(result.stdout + result.stderr)
@@ -97,24 +118,60 @@ def run_deck(folder, name, includes, expected, bias, temperature):
     for line in (result.stdout + result.stderr).splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "errors: 0" not in line.lower():
             raise BlockError(f"{name}: ngspice reported '{line.strip()}'")
-    return parse_values(result.stdout, expected, name)
+    values = parse_values(result.stdout, expected + CONDITIONS, name)
+    check_conditions(values, float(temperature), supply, name)
+    return {key: values[key] for key in expected}
 
 
-def main():
-    # signoff sets the corner's header, netlist, folder and temperature
-    folder = Path(environment("SIGNOFF_DIR"))
-    temperature = model.temperature_name(float(environment("SIGNOFF_TEMP")))
+def run_blocks(folder, temperature, supply, overrides=()):
+    """Every block deck in folder, the transistor deck first for the bias."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in list(folder.glob("*.txt")) + list(folder.glob("pair_iv_*")):
         stale.unlink()
-
-    # block simulations
     figures = {"corner_temp": float(temperature)}
     bias = {}
     for name, includes, expected in DECKS:
-        figures.update(run_deck(folder, name, includes, expected, bias, temperature))
+        figures.update(run_deck(folder, name, includes, expected, bias, temperature, supply, overrides))
         if name == "transistors":
             bias = {key: figures[key] for key in BIAS}
+    return figures
+
+
+def transistor_trim(folder):
+    """The transistor search's code and trimmed gm, and the typical gm it holds."""
+    # The trim bench guards the typical gm. Here a fault in the core must
+    # still reach the model's own figures, so the guard is left to it.
+    try:
+        figures = trim_search.trim_figures(folder, check_typical=False)
+    except trim_search.TrimError as error:
+        raise BlockError(f"transistor trim search: {error}")
+    code, gm_trimmed = figures.get("trim_code"), figures.get("gm_trimmed_pct")
+    if not isinstance(code, int):
+        raise BlockError(f"transistor trim search gave the code {code!r}")
+    if not isinstance(gm_trimmed, float):
+        raise BlockError(f"transistor trim search gave the trimmed gm {gm_trimmed!r}")
+    return {"trim_code_transistors": code,
+            "gm_trimmed_transistors_pct": gm_trimmed,
+            "gm_typical": trim_search.GM_TYPICAL}
+
+
+def main():
+    # signoff sets the corner's header, netlist, folder, temperature and supply
+    folder = Path(environment("SIGNOFF_DIR"))
+    temperature = model.temperature_name(float(environment("SIGNOFF_TEMP")))
+    supply = float(environment("SIGNOFF_VDD"))
+
+    # blocks at the corner
+    figures = run_blocks(folder, temperature, supply)
+
+    # blocks at the trim's temperature and supply; the last .temp and .param win
+    trim = model.temperature_name(TRIM_TEMP)
+    overrides = [f".temp {trim}", f".param vdd={TRIM_VDD!r}"]
+    trim_blocks = run_blocks(folder / model.TRIM_FOLDER, trim, TRIM_VDD, overrides)
+    model.write_values(folder / model.TRIM_FOLDER / model.BLOCKS_FILE, trim_blocks)
+
+    # the transistor search, for the comparison
+    figures.update(transistor_trim(folder / "search"))
     model.write_values(folder / model.BLOCKS_FILE, figures)
 
     # model

@@ -17,6 +17,10 @@ M1's drain sensitivity). The replica is an M1 unit on an output copy, so
     gm * R = I_rep * R / (n * UT * (1 + q_rep)).
 
 In weak inversion with delta = 0 and e = 0 this is exactly ln(rho).
+
+A trim code v puts gb_rdeg's R(v) in place of R. Production chooses the v
+whose mean source, mean(copy) * I_B, lies nearest 1 uA at 27 C and 1.8 V, and
+the trimmed gm is gm/I times I_rep with that code's R at the corner.
 """
 
 import sys
@@ -31,8 +35,18 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 BLOCKS_FILE = "blocks.txt"
+CODES_FILE = "rdeg_codes.txt"
+TRIM_FOLDER = "trim"
 TEMPERATURES = [-40, -15, 10, 27, 35, 60, 85]
 NOISE_BAND = (100.0, 1e6)
+
+# ------------------------------------------------------------------------------
+# Trim
+# ------------------------------------------------------------------------------
+TRIM_TARGET = 1e-6                    # A, mean of the four sources
+CODES = list(range(-32, 32))          # two's complement on trim5..trim0
+SOURCE_OWN = ["copy_main"]            # drawn apart for every source
+SINK_OWN = ["sink_main"]              # drawn apart for every sink
 
 # ------------------------------------------------------------------------------
 # Kit mismatch coefficients, one device (sigma = A / sqrt(W L))
@@ -218,6 +232,59 @@ def integrated_noise(weights, spectra, band=NOISE_BAND):
     return float(np.sqrt(np.trapezoid(density[inside], frequency[inside])))
 
 
+def nearest_code(currents, target=TRIM_TARGET):
+    """Code whose current lies nearest target; the lower code on a tie."""
+    if not currents:
+        raise ModelError("no code to choose from")
+    return min(currents, key=lambda code: (abs(currents[code] - target), code))
+
+
+def relative_step(currents, code):
+    """Current change of one code about code, over the current at code."""
+    if code not in currents:
+        raise ModelError(f"no current at code {code}")
+    low = code - 1 if code - 1 in currents else code
+    high = code + 1 if code + 1 in currents else code
+    if high == low:
+        raise ModelError(f"code {code} has no neighbour")
+    return (currents[high] - currents[low]) / (high - low) / currents[code]
+
+
+def own_copies(weights, own, count):
+    """Weights of count outputs, each with its own draw of the terms in own."""
+    return [{(f"{name}{index}" if name in own else name): weight for name, weight in weights.items()}
+            for index in range(count)]
+
+
+def mean_weights(outputs):
+    names = set().union(*outputs)
+    return {name: sum(output.get(name, 0.0) for output in outputs) / len(outputs) for name in names}
+
+
+def difference(weights, subtracted):
+    names = set(weights) | set(subtracted)
+    return {name: weights.get(name, 0.0) - subtracted.get(name, 0.0) for name in names}
+
+
+def trimmed_spreads(source_weights, sink_weights, sigmas, residual):
+    """sigma/mean of a source and of a sink once the mean of the four sources is trimmed.
+
+    The trim sets ln of the source mean to its target, so it removes every
+    term that the mean carries: all that sets I_B and vg, and a quarter of each
+    source's own copy error. residual is the trimmed mean's own sigma, the
+    code step that the nearest code leaves, common to every output.
+    """
+    sources = own_copies(source_weights, SOURCE_OWN, len(SOURCES))
+    sink = own_copies(sink_weights, SINK_OWN, 1)[0]
+    trimmed = mean_weights(sources)
+    drawn = dict(sigmas)
+    drawn.update({f"{name}{index}": sigma for name, sigma in sigmas.items()
+                  for index in range(max(len(SINKS), len(SOURCES)))})
+    source = combined_sigma(difference(sources[0], trimmed), drawn)
+    sink = combined_sigma(difference(sink, trimmed), drawn)
+    return float(np.hypot(source, residual)), float(np.hypot(sink, residual))
+
+
 def worst(values):
     """Name and value of the largest entry."""
     if not values:
@@ -262,6 +329,17 @@ def read_table(path, columns):
     if table.shape[0] < 2 or table.shape[1] < columns or not np.all(np.isfinite(table)):
         raise ModelError(f"{path.name}: no usable table")
     return table
+
+
+def read_codes(path):
+    """R of gb_rdeg at each of the 64 codes."""
+    table = read_table(path, 2)
+    codes = table[:, 0]
+    if not np.array_equal(codes, np.round(codes)) or sorted(codes.astype(int)) != CODES:
+        raise ModelError(f"{Path(path).name}: codes are not -32 to 31, each once")
+    if np.any(table[:, 1] <= 0):
+        raise ModelError(f"{Path(path).name}: a resistance is not positive")
+    return {int(code): float(resistance) for code, resistance in table[:, :2]}
 
 
 def need(values, *names):
@@ -309,6 +387,32 @@ def corner_core(folder, values):
     gm_unit = gm_over_id(branch_current(core), core.device.slope, core.device.ispec, temp_c)
     drain_sensitivity = np.log(drain_ratio) / gm_unit / 0.05
     return replace(core, error_voltage=-drain_sensitivity * loop_offset_mv * 1e-3), drain_sensitivity
+
+
+def with_resistance(folder, core, resistance):
+    """The core on another R, its unit fitted again about the new branch current."""
+    moved = replace(core, resistance=resistance)
+    return replace(moved, device=device_at(folder, core.temp_c, branch_current(moved), core.pair_ratio))
+
+
+def production_trim(folder, core, values):
+    """The code that production chooses at 27 C and 1.8 V, and gm at the corner with it.
+
+    The trim run's blocks hold the corner's process and passives at the trim's
+    temperature and supply. The chosen code's R at the corner sets the trimmed
+    core there.
+    """
+    trim_folder = Path(folder) / TRIM_FOLDER
+    trim_values = read_values(trim_folder / BLOCKS_FILE)
+    trim_core = corner_core(trim_folder, trim_values)[0]
+    source_ratio = float(np.mean(need(trim_values, *[f"copy_{name}" for name in SOURCES])))
+    currents = {code: source_ratio * branch_current(with_resistance(trim_folder, trim_core, resistance))
+                for code, resistance in read_codes(trim_folder / CODES_FILE).items()}
+    code = nearest_code(currents)
+
+    trimmed = with_resistance(folder, core, read_codes(Path(folder) / CODES_FILE)[code])
+    gm = gm_r(trimmed) / trimmed.resistance
+    return code, currents, gm
 
 
 def temperature_drift(folder, core):
@@ -381,6 +485,24 @@ def predict(folder):
     figures["spread_source_pct"] = combined_sigma(source_weights, sigmas) * 100
     figures["spread_sink_pct"] = combined_sigma(sink_weights, sigmas) * 100
 
+    # trim at 27 C and 1.8 V, gm at the corner
+    code, currents, gm = production_trim(folder, core, values)
+    gm_typical = need(values, "gm_typical")[0]
+    residual = abs(relative_step(currents, code)) / np.sqrt(12.0)
+    source_trimmed, sink_trimmed = trimmed_spreads(source_weights, sink_weights, sigmas, residual)
+    figures["trim_code_model"] = code
+    figures["trim_mean_model_ua"] = currents[code] * 1e6
+    figures["trim_residual_model_pct"] = abs(currents[code] / TRIM_TARGET - 1.0) * 100
+    figures["trim_step_model_pct"] = abs(relative_step(currents, 0)) * 100
+    resistances = read_codes(folder / TRIM_FOLDER / CODES_FILE)
+    figures["trim_r_ratio_m32"] = resistances[-32] / resistances[0]
+    figures["trim_r_ratio_p31"] = resistances[31] / resistances[0]
+    figures["gm_trimmed_model_us"] = gm * 1e6
+    figures["gm_trimmed_model_pct"] = (gm / gm_typical - 1.0) * 100
+    figures["spread_trimmed_isrc_pct"] = source_trimmed * 100
+    figures["spread_trimmed_isnk_pct"] = sink_trimmed * 100
+    figures["trimmed_mean_residual_pct"] = residual * 100
+
     # noise
     source_noise, sink_noise = output_noise(folder, values, source_weights, sink_weights)
     figures["noise_estimate_isrc0_pct"] = source_noise * 100
@@ -401,6 +523,14 @@ def main(arguments=None):
     figures["gm_r_transistors"] = transistors
     figures["gmr_error_signed_pp"] = error
     figures["gmr_error_pp"] = abs(error)
+
+    # trim against the transistor search
+    code, gm_trimmed = need(read_values(folder / BLOCKS_FILE),
+                            "trim_code_transistors", "gm_trimmed_transistors_pct")
+    figures["trim_code_transistors"] = code
+    figures["trim_code_error"] = abs(figures["trim_code_model"] - code)
+    figures["gm_trimmed_transistors_pct"] = gm_trimmed
+    figures["gm_trimmed_error_pp"] = abs(figures["gm_trimmed_model_pct"] - gm_trimmed)
 
     header = "# temp_c gm_r_model iout_model_ua   generated by model/granite_bias_model.py\n"
     lines = "".join(f"{point:6.1f} {value:.6f} {current * 1e6:.6f}\n" for point, value, current in drift)

@@ -293,8 +293,11 @@ def test_junctions_of_the_cells(p, n):
 
 
 def test_no_junction_on_resistor_or_capacitor_nets():
-    # the resistor chain and the pull-down MIMs add nets but no diffusion
-    assert not any("xrdeg" in p + n for p, n in NETLIST.junctions)
+    # the links between resistor units add nets but no diffusion, the trim
+    # switches' nets do
+    links = [net for pair in NETLIST.junctions for net in pair if net.startswith("xdut.xrdeg.n")]
+    assert not links
+    assert ("0", "xdut.xrdeg.seg0") in NETLIST.junctions
     assert ("0", "xdut.xstartup.pull1") in NETLIST.junctions
 
 

@@ -43,6 +43,8 @@ if main_a < 1e-8 or main_b < 1e-8
 end
 let mirror_ratio = main_a / main_b
 echo "mirror_ratio = $&mirror_ratio"
+echo "deck_temp = $&v(deck_temp)"
+echo "deck_vdd = $&v(vdd)"
 echo "main_current = $&main_b"
 let copy_isnk0 = abs(i(vsnk0)) / main_b
 let copy_isnk1 = abs(i(vsnk1)) / main_b

@@ -30,6 +30,8 @@ let loop_offset_mv = (v(cm) - v(inn_shift)) * 1000
 echo "ota_offset_mv = $&offset_mv"
 echo "ota_loop_offset_mv = $&loop_offset_mv"
 echo "ota_tail_ua = $&tail_ua"
+echo "deck_temp = $&v(deck_temp)"
+echo "deck_vdd = $&v(vdd)"
 
 noise v(out_shift) vcm dec 10 100 1meg
 setplot previous

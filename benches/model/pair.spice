@@ -40,6 +40,8 @@ if m1 < 1e-9 or m2 < 1e-9
 end
 let pair_ratio = m2 / m1
 echo "pair_ratio = $&pair_ratio"
+echo "deck_temp = $&v(deck_temp)"
+echo "deck_vdd = $&v(vdd)"
 set m1_text = "$&m1"
 
 * M2 against M1 at equal Vgs, M2's source at the operating vr. A body that

@@ -31,6 +31,8 @@ echo "op_vg = $&op_vg"
 echo "op_vcp = $&op_vcp"
 echo "op_vr = $&op_vr"
 echo "loop_offset_mv = $&loop_offset_mv"
+echo "deck_temp = $&v(deck_temp)"
+echo "deck_vdd = $&v(supply)"
 echo "replica_current = $&irep"
 echo "resistance_second = $&resistance"
 set resistance_text = "$&resistance"
