@@ -32,7 +32,8 @@ set resistance_text = "$&resistance"
 ac lin 1 1k 1k
 let gm = abs(i(vhold))
 let gm_r = gm * $resistance_text
-echo "gm: $&gm S"
+let gm_us = gm * 1e6
+echo "gm_us = $&gm_us"
 echo "gm_r = $&gm_r"
 .endc
 .end

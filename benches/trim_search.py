@@ -30,9 +30,9 @@ LSB = 0.0068
 DRIFT = 5e-4
 ALIVE = 0.5e-6
 
-# Replica gm at tt and code 0, from `signoff sim signoff/granite_bias.toml gmr
-# --corner tt --samples 0 --schematic` (gm: 2.54959E-05 S).
-GM_TYPICAL = 25.4959e-6
+# Replica gm at tt and code 0 on the extracted leaves, from `signoff sim
+# signoff/granite_bias.toml gmr --corner tt --samples 0` (gm_us = 25.496).
+GM_TYPICAL = 25.496e-6
 GM_TYPICAL_TOLERANCE = 0.002
 
 

@@ -18,8 +18,10 @@ With the specification met on four extracted leaves, the landed design was
 read and rerun once more, and the plan beyond the specification (release and
 supply rejection, the drawn distribution, the trim mode and the macro) was
 reviewed against it. Those findings are rows R19 to R30 in section 4. Rows
-R24, R26 to R28 and R30 belong to the trim mode and the macro, which are not
-built yet, and stay listed in signoff/pending until they are.
+R24, R26 to R28 and R30 belong to the trim mode and the macro. The trim mode
+is built, and its rows are in section 5 with R32, R33 and R35, which a later
+review of the trim plan found. R30 belongs to the macro, which is not built
+yet and stays listed in signoff/pending.
 
 2. Findings
 ===========
@@ -286,3 +288,87 @@ and the mismatch margin answer, with the run that covers each.
        high) and the start-up sense was resized with the
        pull-down (failure note 8.6).
      - loop and pdrel at ss_cold, make mismatch-long.
+
+5. Findings on the trim mode
+============================
+
+The table lists the findings that the trim mode answers, with the run that
+covers each. The figures come from the top run and the gb_rdeg run on the
+extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The gmr bench takes R from a second gb_rdeg. Once R is trimmed,
+       that copy must carry the loop's code, or gm·R is wrong.
+     - minor
+     - The second gb_rdeg of the replica circuit takes the same trim pins
+       as the loop's.
+     - gmr at every corner (code 0), and the replica run of the trim bench
+       at each corner's code.
+   * - R26
+     - A five-bit trim with a 1.3 um LSB cannot hold a 0.6% residual. Its
+       LSB is 1.22% of the trimmed R at res high, its 15-to-16 carry steps
+       1.42 to 1.47%, and switches sized at ss_cold have 40% more
+       on-resistance at slow and hot.
+     - major
+     - Six bits with an LSB of 0.678% of R_T. Every unit is the same
+       1444 ohm res_high_po, and the six switches are equal, 80/0.15,
+       13.3 ohm at ss, 85 C and 1.62 V, so the -1 to 0 carry is 0.17 LSB
+       off there.
+     - trim_dnl at four corners (worst 0.169 LSB at ss_hot), lsb, and
+       trim_residual at every corner.
+   * - R27
+     - The trim range left out the trimmed current's own mismatch. A part
+       three sigma off at ss or ff needs 0.853 or 1.211 of R_T and would
+       stay about 2% off.
+     - major
+     - The range is 0.790 to 1.2175 of R_T, the search reads the mean of
+       the four sources, and the datasheet gives each output's spread
+       after trim from the model.
+     - range_up and range_down at four corners, trim at every corner, the
+       model's spread after trim.
+   * - R28
+     - With a straight binary code, pins held low (a trim register at
+       reset) give 0.836 uA at tt, below iout_min, and all high give
+       1.166 uA, above iout_max.
+     - major
+     - A two's-complement code whose zero is the nominal R. Every bench
+       ties the pins low through the fixture's 1 kOhm unless it sets a
+       code.
+     - top at tt with the pins low (iout_min and iout_max).
+   * - R32
+     - Switches sized for the carry, with gates switched by the pins' 1 ns
+       edges, inject their channel charge into the string: at tt the
+       string nodes fall to -0.35 V with the trim part at the vss end.
+     - major
+     - The trim part sits at the vss end, and each switch gate is driven
+       by a weak inverter with a 10 um MIM on the gate, so its edge lasts
+       90 to 300 ns. The first slow stage (a 0.42/12 pfet over two 0.5/20
+       nfets) failed in its own way (failure notes 10.1 and 10.2).
+     - trim_step at four codes and every corner (trim_settle,
+       rail_excursion_trim), with gb_rdeg's inner nets in the rail rows.
+   * - R33
+     - Switches scaled with their segment leave the 32-LSB switch, about
+       2 kOhm, in the string at code 0 with its gate on vdd, so R moves
+       0.73% over the supply range and R(-32) reaches only 1.19 of R_T.
+     - minor
+     - Six equal switches of 13.3 ohm at worst, each with its own driver.
+     - line at every corner with the pins low, and range_down on the
+       extracted gb_rdeg.
+   * - R35
+     - trim_dnl at tt, ss_cold and ff_hot misses the corner of highest
+       on-resistance, ss at 85 C and 1.62 V, where a switch reads 40%
+       more than at ss_cold.
+     - minor
+     - gb_rdeg's configuration adds the corner ss_hot (ss, 1.62 V, 85 C,
+       res and cap low).
+     - trim_dnl at ss_hot.
+

@@ -645,3 +645,81 @@ not the 0.105 V/us that the typical Cc suggests (note 1.4 made the same
 assumption). The tail is 3/20: 0.340 uA at tt, within the 0.25 to 0.35 uA
 band, and 0.239 uA at ss_cold, which slews Cc at 0.105 V/us (schematic
 operating point).
+
+10. Trim mode
+=============
+
+10.1 Node between two long nfets floated past the rails
+--------------------------------------------------------
+
+The first slow stage of each switch driver was a 0.42/12 pfet over two
+0.5/20 nfets in series. The node between the two nfets is a few femtofarads,
+and nothing drives it while both are off. As the supply ramped or pd was
+released, the model's channel charge of the two devices drove it to about
+7 V (tt, pdrel, schematic and extracted alike), and a code step drove it 20
+to 31 V above vdd. rail_excursion_ramp and rail_excursion_pd read 6.3 to
+6.6 V at code 0. The driver now has no stacked devices.
+
+10.2 Slow stage charge drove the switch gates past the rails
+-------------------------------------------------------------
+
+With a single long nfet the node was gone, but at a code step the gates
+still went 0.54 to 0.68 V below vss and 0.29 V above vdd. The first
+inverter switches the long devices in about a nanosecond, and their channel
+charge (85 fF for a 0.5/20 nfet) is comparable to the switch gate's 130 fF,
+so half of it lands on the gate faster than the slow stage can take it
+away. A first stage of L = 2 um still left -0.58 V. The slow stage is now a
+0.42/4 pfet and a 0.42/10 nfet, and each gate carries a 10 um MIM to vss.
+The gate edge lasts 90 to 300 ns and the gates stay within 0.16 V of the
+rails (probe of gb_rdeg alone with a current into vr, schematic).
+
+10.3 First-stage pfets leaked in power-down
+-------------------------------------------
+
+The first inverter of each driver was 0.84/0.15 and 0.42/0.15. With its pin
+high the pfet is off with the whole supply across it and leaks 36.9 nA at ff,
+85 C, so pdrel read 223.7 nA with pd high at code +31 against 100 nA
+(schematic). The first stage is 1 um long, which takes its leakage to
+picoamperes. The row pd_current_trim now holds the power-down current at the
+extreme codes.
+
+10.4 Deck parameters shadowed the kit's
+---------------------------------------
+
+A probe deck of the driver named its own parameters ln, lp, wn and wp.
+ngspice then failed on the kit's nfet models with "Undefined parameter
+swx_nrds". Renaming them cured it, and the clash inside the kit's
+expressions was not traced further. Deck parameters now carry longer names
+(trim_code, trim_flip).
+
+10.5 A reset lost the corner's temperature
+------------------------------------------
+
+The model's first 64-code sweep of gb_rdeg changed the code with alterparam
+and reset. After each reset the sweep ran at the deck's .temp and not at
+the corner's option temp. The code now changes through DC sources on the
+pins with alter, and no reset, which is also about six times faster.
+
+10.6 A loop counter lost between analyses
+-----------------------------------------
+
+A let counter made after an analysis belongs to that analysis's plot, and
+the next op hides it ("RHS invalid"). Counters and result vectors are now
+made before the first analysis, in the constant plot.
+
+10.7 Client sink current read with the wrong sign
+-------------------------------------------------
+
+The pfet client on a sink first read its current with the wrong sign, and
+the bench quit as a dead operating point. The current is now read from its
+meter as delivered.
+
+10.8 Driver layout spacing and tap distance
+-------------------------------------------
+
+The via pads on the switch stripes sat 0.09 um from the gate joiner, and the
+narrow node buses left notches, which broke m1.2 and m2.2. The joiner moved
+out by 0.06 um and the buses are 0.36 um wide. The driver nfets also lay
+more than 15 um from a p-tap (LU.2), so a tap row on vss runs between the
+switch row and the fixed row. Its metal1 first stopped 0.125 um short of the
+ring's (m1.2), and now runs in one strip from ring to ring.

@@ -24,8 +24,8 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 }
 
 # kit device without guard ring, its origin at (x, y). The generator's box is
-# centred on the origin except for a pfet without bottom gate contact, whose
-# box sits 0.085 um low.
+# centred on the origin except for a pfet with gate contacts on one side only,
+# whose box sits 0.085 um off centre, away from the contacts.
 proc place {device name x y settings {offset 0}} {
     box values 0 0 0 0
     set params [dict merge [sky130::sky130_fd_pr__${device}_defaults] {guard 0} $settings]
@@ -43,13 +43,6 @@ proc via {cut x y} {
     set h [dict get {via1 0.13 via2 0.14} $cut]
     box values [expr {$x - $h}]um [expr {$y - $h}]um [expr {$x + $h}]um [expr {$y + $h}]um
     sky130::${cut}_draw
-}
-
-# metal1 to metal3, the two cuts side by side along x
-proc via_stack {x y {toward 0.5}} {
-    via via1 $x $y
-    via via2 [expr {$x + $toward}] $y
-    hwire metal2 $y $x [expr {$x + $toward}]
 }
 
 # vertical tap line of li, contacts and diffusion, as the kit's guard ring
@@ -86,9 +79,9 @@ set labels {}
 # Floorplan
 # ------------------------------------------------------------------------------
 # Two rows of 27 resistor units, the fixed row at the top and the trim row at
-# the bottom, with the six driver rows and the switch row between them. The
-# string runs from vr at the east end of the top row to its west end, down to
-# the trim row, and east to vss, so the segment nodes face the switches.
+# the bottom, with the switch row and the drivers between them. The string
+# runs from vr at the east end of the top row to its west end, down to the
+# trim row, and east to vss, so the segment nodes face the switches.
 set slot0        6.2
 set pitch        1.89
 set head_hw      0.655
@@ -97,29 +90,26 @@ set head_out     4.58
 
 set trim_y       0.0
 set switch_y     11.05
-set fixed_y      33.7
-set driver_y0    19.1
-set driver_dy    1.7
-set inverter_y0  6.2
-set inverter_dy  1.72
+set tap_y        16.9
+set fixed_y      22.2
 
 # p-tap ring on vss
 set ring_w       -1.9
 set ring_e       57.05
 set ring_s       -5.5
-set ring_n       39.2
+set ring_n       [expr {$fixed_y + 5.5}]
 
-# inverters and vdd tap at the west edge
-set inverter_n   -0.6
-set inverter_p   0.8
-set inverter_mid 0.1
-set vdd_x        1.7
+# driver rows at the west of the switches, ports at the west edge
+set row_y0       6.4
+set row_dy       1.4
+set inverter_n   -0.4
+set inverter_p   1.75
+set inverter_mid 0.675
+set vdd_x        3.05
+set jump_x       4.1
+set slow_p       5.825
+set slow_n       14.0
 set edge_w       -2.2
-
-# driver rows
-set slow_p       8.45
-set slow_l       25.65
-set slow_r       [expr {$slow_l + 20.29}]
 
 # switch k sits at 53.2 - 5k, switch 0 at the east end above the vss end of
 # the string
@@ -131,12 +121,8 @@ proc slot_x {slot} {
     expr {$::slot0 + $slot * $::pitch}
 }
 
-proc driver_y {k} {
-    expr {$::driver_y0 + $k * $::driver_dy}
-}
-
-proc inverter_y {row} {
-    expr {$::inverter_y0 + $row * $::inverter_dy}
+proc row_y {row} {
+    expr {$::row_y0 + $row * $::row_dy}
 }
 
 # ------------------------------------------------------------------------------
@@ -204,13 +190,18 @@ foreach {side first last net} {
     strap trim $side $first $last $net
 }
 
-# n25 from the fixed row's west unit down to f26, on metal3 past the drivers
+# n25 from the fixed row's west unit down to f26, on metal2 over the slow
+# pfets, where no driver wire runs on metal2
 heads fixed south 1 1
 heads trim north 1 1
 set n25_x [slot_x 1]
-via_stack $n25_x [head_y fixed south]
-via_stack $n25_x [head_y trim north]
-vwire metal3 [expr {$n25_x + 0.5}] [head_y trim north] [head_y fixed south]
+set n25_lane 6.0
+foreach row {fixed trim} {
+    set y [head_y $row [expr {$row eq "fixed" ? "south" : "north"}]]
+    via via1 $n25_x $y
+    hwire metal2 $y $n25_lane $n25_x
+}
+vwire metal2 $n25_lane [head_y trim north] [head_y fixed south]
 lappend labels n25 metal1 [expr {$n25_x - 0.3}] [head_y trim north]
 
 # vr from the north head of f1 across the ring to the north edge
@@ -229,8 +220,8 @@ foreach row {fixed trim} {
         heads $row $side 0 0
         heads $row $side 26 26
         set y [head_y $row $side]
-        hwire metal1 $y $ring_w [slot_x 0] 2.1
-        hwire metal1 $y [slot_x 26] $ring_e 2.1
+        rect metal1 [expr {$ring_w - 0.115}] [expr {$y - 1.05}] [slot_x 0] [expr {$y + 1.05}]
+        rect metal1 [slot_x 26] [expr {$y - 1.05}] [expr {$ring_e + 0.115}] [expr {$y + 1.05}]
     }
 }
 heads trim south 22 26
@@ -295,101 +286,173 @@ vwire metal2 $seg5_drop $seg5_low [head_y trim north]
 via via1 $seg5_drop [head_y trim north]
 
 # ------------------------------------------------------------------------------
-# Slow drivers
+# Drivers
 # ------------------------------------------------------------------------------
-# Row k holds the 0.42/12 pfet in the n-well at the west, then the two 0.5/20
-# nfets in series, which share their middle contact (stack). gate k is the
-# joint of the pfet and the upper nfet, and every gate strip of the row is
-# the row's input.
-for {set k 0} {$k < 6} {incr k} {
-    set y [driver_y $k]
-    place pfet_01v8 xslowp$k $slow_p $y {w 0.42 l 12}
-    place nfet_01v8 xslown$k $slow_l $y {w 0.5 l 20}
-    place nfet_01v8 xslows$k $slow_r $y {w 0.5 l 20}
+# Seven rows, each with an inverter at the west (nfet on the ring, pfet on
+# the vdd tap line) and from row 1 up the slow inverter of one switch (pfet
+# beside the tap line, nfet east of it). Row 0 turns trim5 into inv5 for the
+# buffer of row 1, which drives gate5; rows 2 to 6 take trim4 to trim0. The
+# gate contacts face south, so the drain pads of row 0 meet the gate bar of
+# row 1 on metal1.
+set row_bit  {5 5 4 3 2 1 0}
 
-    # vdd from the tap, vss to the east ring
-    rect metal1 $vdd_x [expr {$y - 0.15}] [expr {$slow_p - 6.03}] [expr {$y + 0.15}]
-    rect metal1 [expr {$slow_r + 10.03}] [expr {$y - 0.15}] $ring_e [expr {$y + 0.15}]
+# pad and gate bar heights, common to both kinds of device
+set pad_lo   -0.03
+set pad_hi   0.365
+set bar_lo   -0.465
+set bar_hi   -0.215
+set pad_dy   [expr {($pad_lo + $pad_hi) / 2.0}]
+set bar_dy   [expr {($bar_lo + $bar_hi) / 2.0}]
+set joint_x  [expr {($slow_p + 2.26 + $slow_n - 5.26) / 2.0}]
+set vss_x    [expr {$slow_n + 5.53}]
 
-    # gate strips joined along the row
-    rect metal1 [expr {$slow_p + 5.9}] [expr {$y + 0.415}] [expr {$slow_l - 9.9}] [expr {$y + 0.645}]
-    rect metal1 [expr {$slow_l + 9.9}] [expr {$y + 0.415}] [expr {$slow_r - 9.9}] [expr {$y + 0.645}]
-    rect metal1 [expr {$slow_l + 10.03}] [expr {$y - 0.25}] [expr {$slow_l + 10.26}] [expr {$y + 0.25}]
-    lappend labels stack$k metal1 [expr {$slow_l + 10.145}] $y
-    lappend labels [expr {$k == 5 ? "buf5" : "inv$k"}] metal1 [expr {$slow_l + 10.145}] [expr {$y + 0.53}]
-
-    # gate k on metal3 along the row, then down on metal2 to its switch
-    set joint_x [expr {($slow_p + 6.26 + $slow_l - 10.26) / 2.0}]
-    rect metal1 [expr {$slow_p + 6.03}] [expr {$y - 0.2}] [expr {$slow_l - 10.03}] [expr {$y + 0.2}]
-    lappend labels gate$k metal1 [expr {$slow_l - 10.1}] $y
-    via_stack [expr {$joint_x - 0.25}] $y
-    set drop [expr {[switch_x $k] + 0.3}]
-    hwire metal3 $y [expr {$joint_x + 0.25}] $drop
-    via via2 $drop $y
-    vwire metal2 $drop $y [expr {$switch_y + 5.275}]
-    via via1 $drop [expr {$switch_y + 5.275}]
+proc row_rect {layer x1 x2 y lo hi} {
+    rect $layer $x1 [expr {$y + $lo}] $x2 [expr {$y + $hi}]
 }
-
-# ------------------------------------------------------------------------------
-# Inverters
-# ------------------------------------------------------------------------------
-# One inverter to a row, nfet at the west on the ring, pfet in the n-well on
-# the vdd tap. Rows 0 to 5 take trim0 to trim5; row 6 turns inv5 into buf5.
-# Each output runs east on metal2 to its own lane up to its driver row, the
-# lower rows on the outer lanes so that no lane crosses an output.
-set lanes {0 5.9 1 5.3 2 4.7 3 4.1 4 3.5 6 2.9}
-set lane_row {0 0 1 1 2 2 3 3 4 4 6 5}
 
 for {set row 0} {$row < 7} {incr row} {
-    set y [inverter_y $row]
-    place nfet_01v8 xinn$row $inverter_n $y {w 0.42 l 0.15 botc 0}
-    place pfet_01v8 xinp$row $inverter_p $y {w 0.84 l 0.15 botc 0} 0.085
+    set y [row_y $row]
+    set k [lindex $row_bit $row]
+    set first [expr {$row == 1 ? "xbuf" : "xin"}]
+    place nfet_01v8 ${first}n$k $inverter_n $y {w 0.42 l 1 topc 0}
+    place pfet_01v8 ${first}p$k $inverter_p $y {w 0.42 l 1 topc 0} -0.085
 
-    # vss, vdd and output on the pads' common height
-    rect metal1 $ring_w [expr {$y - 0.25}] [expr {$inverter_n - 0.105}] [expr {$y + 0.05}]
-    rect metal1 [expr {$inverter_p + 0.105}] [expr {$y - 0.25}] $vdd_x [expr {$y + 0.05}]
-    rect metal1 [expr {$inverter_n + 0.105}] [expr {$y - 0.25}] [expr {$inverter_p - 0.105}] [expr {$y + 0.05}]
-    via via1 $inverter_mid [expr {$y - 0.1}]
+    # vss from the ring, vdd to the tap line, output between the drains
+    row_rect metal1 $ring_w [expr {$inverter_n - 0.53}] $y $pad_lo $pad_hi
+    row_rect metal1 [expr {$inverter_p + 0.53}] [expr {$vdd_x + 0.1}] $y $pad_lo $pad_hi
+    row_rect metal1 [expr {$inverter_n + 0.53}] [expr {$inverter_p - 0.53}] $y $pad_lo $pad_hi
+    row_rect metal1 [expr {$inverter_n - 0.48}] [expr {$inverter_p + 0.48}] $y $bar_lo $bar_hi
+    set output [expr {$row == 0 ? "inv5" : $row == 1 ? "buf5" : "inv$k"}]
+    lappend labels $output metal1 [expr {$inverter_mid - 0.3}] [expr {$y + $pad_dy}]
 
-    # input bar over both gate contacts
-    rect metal1 [expr {$inverter_n - 0.145}] [expr {$y + 0.445}] [expr {$inverter_p + 0.145}] [expr {$y + 0.675}]
-    via via1 $inverter_mid [expr {$y + 0.56}]
-
-    if {$row < 6} {
-        hwire metal2 [expr {$y + 0.56}] $edge_w $inverter_mid
+    # port input on metal2 from the west edge
+    if {$row != 1} {
+        via via1 $inverter_n [expr {$y + $bar_dy}]
+        hwire metal2 [expr {$y + $bar_dy}] $edge_w $inverter_n
     }
-    if {[dict exists $lanes $row]} {
-        set lane [dict get $lanes $row]
-        set k [dict get $lane_row $row]
-        hwire metal2 [expr {$y - 0.1}] $inverter_mid $lane
-        set top [expr {[driver_y $k] + 0.53}]
-        vwire metal2 $lane [expr {$y - 0.1}] $top
-        via via1 $lane $top
+    if {$row == 0} {
+        continue
     }
-}
-set names {inv0 inv1 inv2 inv3 inv4 inv5 buf5}
-for {set row 0} {$row < 7} {incr row} {
-    lappend labels [lindex $names $row] metal1 [expr {$inverter_mid + 0.45}] [expr {[inverter_y $row] - 0.1}]
+
+    place pfet_01v8 xslowp$k $slow_p $y {w 0.42 l 4 topc 0} -0.085
+    place nfet_01v8 xslown$k $slow_n $y {w 0.42 l 10 topc 0}
+    row_rect metal1 [expr {$vdd_x - 0.1}] [expr {$slow_p - 2.03}] $y $pad_lo $pad_hi
+    row_rect metal1 [expr {$slow_n + 5.03}] [expr {$vss_x + 0.13}] $y $pad_lo $pad_hi
+
+    # inverter output over the tap line to the slow gate bar
+    row_rect metal1 [expr {$slow_p - 1.98}] [expr {$slow_n + 4.98}] $y $bar_lo $bar_hi
+    via via1 $inverter_mid [expr {$y + $pad_dy}]
+    hwire metal2 [expr {$y + $pad_dy}] $inverter_mid $jump_x
+    vwire metal2 $jump_x [expr {$y + $pad_dy}] [expr {$y + $bar_dy}]
+    via via1 $jump_x [expr {$y + $bar_dy}]
+
+    # gate k from the drains east on metal2 to the east strap of switch k,
+    # passing over the switches of the higher bits
+    row_rect metal1 [expr {$slow_p + 2.03}] [expr {$slow_n - 5.03}] $y $pad_lo $pad_hi
+    lappend labels gate$k metal1 $joint_x [expr {$y + $pad_dy}]
+    set strap_x [expr {[switch_x $k] + 2.38}]
+    via via1 $joint_x [expr {$y + $pad_dy}]
+    hwire metal2 [expr {$y + $pad_dy}] $joint_x $strap_x
+    via via1 $strap_x [expr {$y + $pad_dy}]
 }
 
-# inv5 up to the input of row 6 on metal3
-set jumper_x -0.5
-set y5 [inverter_y 5]
-set y6 [inverter_y 6]
-hwire metal2 [expr {$y5 - 0.1}] $jumper_x $inverter_mid
-via via2 $jumper_x [expr {$y5 - 0.1}]
-vwire metal3 $jumper_x [expr {$y5 - 0.1}] [expr {$y6 + 0.56}]
-via via2 $jumper_x [expr {$y6 + 0.56}]
-hwire metal2 [expr {$y6 + 0.56}] $jumper_x $inverter_mid
+# row 0's drains up to row 1's gate bar
+rect metal1 [expr {$inverter_mid - 0.175}] [expr {[row_y 0] + 0.1}] \
+    [expr {$inverter_mid + 0.175}] [expr {[row_y 1] - 0.3}]
+
+# slow nfet sources up to the tap row
+vwire metal1 $vss_x [expr {[row_y 1] + $pad_lo}] $tap_y 0.26
+
+# ------------------------------------------------------------------------------
+# Gate capacitors
+# ------------------------------------------------------------------------------
+# Five MIMs sit over the fixed row and one over the drivers, so that every
+# unit of the trim row sees the same layers above it. All bottom plates
+# (metal3) are vss, tied by a via2 between the capm and the cell's contact
+# strip. Each top plate is reached on metal4 from a metal3 island on its gate
+# lane, which Magic holds 1.34 um from every capm.
+proc mim {name x0 y0 {flip 0}} {
+    box values 0 0 0 0
+    set params [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 10 l 10}]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+    select cell $name
+    if {$flip} {
+        sideways
+    }
+    set bbox [select bbox]
+    move e [expr {$x0 - [lindex $bbox 0] / 200.0}]um
+    move n [expr {$y0 - [lindex $bbox 1] / 200.0}]um
+    select clear
+}
+
+proc via3 {x y} {
+    box values [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
+    sky130::via3_draw
+}
+
+# via2 on the lane, via3 0.45 um east of it
+proc island {x y} {
+    via via2 $x $y
+    via3 [expr {$x + 0.45}] $y
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.2}] [expr {$x + 0.66}] [expr {$y + 0.2}]
+}
+
+proc lane_y {k} {
+    expr {[row_y [expr {$k == 5 ? 1 : 6 - $k}]] + $::pad_dy}
+}
+
+# The cell's 11.86 um plates (capm, then 1.66 um to the end of the contact
+# strip) abut in a row of five, gate4 at the west end.
+set plate_w    11.86
+set plate_h    10.4
+set tier_x     -2.35
+set tier_y     [expr {$fixed_y - $plate_h / 2.0}]
+set drivers_x  -2.35
+set drivers_y  5.3
+set tier_gate  {4 3 2 1 0}
+set islands    {5 10.9 4 11.8 3 15.0 2 26.4 1 38.3 0 50.1}
+
+for {set i 0} {$i < 5} {incr i} {
+    set k [lindex $tier_gate $i]
+    set x0 [expr {$tier_x + $i * $plate_w}]
+    mim xcgate$k $x0 $tier_y
+    set tie_x [expr {$x0 + 10.78}]
+    via via2 $tie_x [expr {$tier_y + 0.3}]
+    vwire metal2 $tie_x $tap_y [expr {$tier_y + 0.3}]
+    via via1 $tie_x $tap_y
+}
+
+# gate5's cell is mirrored, so that its contact strip faces the ring
+mim xcgate5 $drivers_x $drivers_y 1
+set tie_y [expr {[row_y 3] + 0.36}]
+via via1 $ring_w $tie_y
+via via2 [expr {$ring_w + 0.63}] $tie_y
+hwire metal2 $tie_y $ring_w [expr {$ring_w + 0.63}]
+
+# top plates: straight up from the islands of gates 0 to 3, gate4 around
+# the plate over the drivers, gate5 west onto it
+foreach {k x} $islands {
+    island $x [lane_y $k]
+}
+foreach k {0 1 2 3} {
+    vwire metal4 [expr {[dict get $islands $k] + 0.45}] [lane_y $k] [expr {$tier_y + 1.0}] 0.4
+}
+set gate4_x [expr {[dict get $islands 4] + 0.45}]
+set gate4_jog 16.3
+set gate4_top 7.3
+vwire metal4 $gate4_x [lane_y 4] $gate4_jog 0.4
+hwire metal4 $gate4_jog $gate4_top $gate4_x 0.4
+vwire metal4 $gate4_top $gate4_jog [expr {$tier_y + 1.0}] 0.4
+hwire metal4 [lane_y 5] 8.3 [expr {[dict get $islands 5] + 0.45}] 0.4
 
 # ------------------------------------------------------------------------------
 # Wells and taps
 # ------------------------------------------------------------------------------
-# One n-well holds the inverter pfets and the driver pfets, tied to vdd by a
-# single tap line that also carries vdd on metal1.
-rect nwell 0.15 [expr {[inverter_y 0] - 1.0}] 2.2 [expr {[driver_y 0] - 0.6}]
-rect nwell 1.2 [expr {[driver_y 0] - 0.8}] [expr {$slow_p + 6.5}] [expr {[driver_y 5] + 0.9}]
-tap_line nsc nsd $vdd_x [expr {[inverter_y 0] - 0.6}] [expr {[driver_y 5] + 0.5}]
+# One n-well holds every pfet, tied to vdd by the tap line between the two
+# pfet columns, which also carries vdd on metal1.
+rect nwell [expr {$inverter_p - 0.97}] [expr {[row_y 0] - 0.53}] \
+    [expr {$slow_p + 2.47}] [expr {[row_y 6] + 1.35}]
+tap_line nsc nsd $vdd_x [expr {[row_y 0] - 0.3}] [expr {[row_y 6] + 1.15}]
 
 box values ${ring_w}um ${ring_s}um ${ring_e}um ${ring_n}um
 sky130::subconn_guard_draw
@@ -397,14 +460,17 @@ mcon_line [expr {$ring_w - 0.085}] [expr {$ring_s + 0.3}] [expr {$ring_w + 0.085
 mcon_line [expr {$ring_e - 0.085}] [expr {$ring_s + 0.3}] [expr {$ring_e + 0.085}] [expr {$ring_n - 0.3}]
 mcon_line [expr {$ring_w + 0.3}] [expr {$ring_s - 0.085}] [expr {$ring_e - 0.3}] [expr {$ring_s + 0.085}] horz
 
-# The driver nfets lie more than 15 um from the ring, so a tap row on vss runs
-# from the n-well to the east ring under the driver rows.
-tap_row psc psd [expr {[driver_y 0] - 1.3}] 2.6 $ring_e
+# The switches and slow nfets lie more than 15 um from the ring, so a tap row
+# runs between the switch row and the fixed row, and carries vss on metal1
+# for the slow nfets and the plates.
+tap_row psc psd $tap_y $ring_w $ring_e
+mcon_line [expr {$ring_w + 0.3}] [expr {$tap_y - 0.085}] [expr {$ring_e - 0.3}] [expr {$tap_y + 0.085}] horz
+hwire metal1 $tap_y $ring_w $ring_e 0.23
 
 # ------------------------------------------------------------------------------
 # Ports and named nets
 # ------------------------------------------------------------------------------
-set vdd_y [expr {([driver_y 1] + [driver_y 2]) / 2.0}]
+set vdd_y [expr {[row_y 6] + 0.95}]
 via via1 $vdd_x $vdd_y
 hwire metal2 $vdd_y $edge_w $vdd_x
 
@@ -413,7 +479,8 @@ set ports [list \
     vss   metal1 $ring_w 1.0 \
     vdd   metal2 [expr {$edge_w + 0.2}] $vdd_y]
 for {set k 0} {$k < 6} {incr k} {
-    lappend ports trim$k metal2 [expr {$edge_w + 0.2}] [expr {[inverter_y $k] + 0.56}]
+    set row [expr {$k == 5 ? 0 : 6 - $k}]
+    lappend ports trim$k metal2 [expr {$edge_w + 0.2}] [expr {[row_y $row] + $bar_dy}]
 }
 set index 0
 foreach {name layer x y} $ports {

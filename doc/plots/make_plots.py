@@ -178,6 +178,68 @@ def plot_gmr_temperature(replot):
 
 
 # ------------------------------------------------------------------------------
+# gm over temperature, trimmed and untrimmed
+# ------------------------------------------------------------------------------
+TRIM_TEMPERATURES = [-40, -15, 10, 27, 60, 85]
+GM_TRIMMED_LIMIT_PCT = 5
+
+
+def plot_trim_temperature(replot):
+    search = signoff_sim("trim", ["trim"], CORNERS, replot=replot)
+    codes = {}
+    for name in CORNERS:
+        log = os.path.join(search.folder("trim", name), "command.log")
+        codes[name] = int(read_figure(log, "trim_code"))
+
+    # the replica at each corner's process and passives over temperature, at
+    # code 0 and at the corner's code
+    sweep = "temp=" + ",".join(f"{temperature:g}" for temperature in TRIM_TEMPERATURES)
+    curves = {}
+    for name in CORNERS:
+        for code in sorted({0, codes[name]}):
+            runs = signoff_sim(f"trim_gm_{name}_{code}", ["gmr"], [name],
+                               at=[sweep, f"trim_code={code}"], replot=replot)
+            points = []
+            for where in runs.places["gmr"]:
+                folder = runs.folder("gmr", where)
+                check_extracted(folder)
+                points.append((run_temperature(folder), read_figure(os.path.join(folder, "run.log"), "gm_us")))
+            points.sort()
+            if [point[0] for point in points] != [float(value) for value in TRIM_TEMPERATURES]:
+                raise PlotError(f"gmr at {name}, code {code}, ran at {[point[0] for point in points]} C")
+            curves[name, code] = np.array(points)
+
+    typical = dict(curves["tt", 0])[27.0]
+    figure, axis = new_figure(
+        "Replica gm over temperature, untrimmed and trimmed",
+        "Extracted leaves. Code from the trim bench (27 C, 1.8 V, the corner's process and passives), then the\n"
+        "gmr bench at the corner's process, passives and supply, signoff sim --at temp and trim_code.\n"
+        f"Dashed: code 0. Solid: the corner's code. Reference {typical:.3f} uS (tt, 27 C, code 0).")
+    axis.axhspan(-GM_TRIMMED_LIMIT_PCT, GM_TRIMMED_LIMIT_PCT, color="0.93", zorder=0)
+    for name in CORNERS:
+        untrimmed = curves[name, 0]
+        trimmed = curves[name, codes[name]]
+        axis.plot(untrimmed[:, 0], (untrimmed[:, 1] / typical - 1) * 100, color=COLOURS[name],
+                  linestyle="--", linewidth=1.0, marker="o", markersize=2.5)
+        axis.plot(trimmed[:, 0], (trimmed[:, 1] / typical - 1) * 100, color=COLOURS[name],
+                  linewidth=1.6, marker="o", markersize=3.5, label=f"{name}, code {codes[name]:+d}")
+    keys = axis.get_legend_handles_labels()[0]
+    keys.append(axis.plot([], [], color="0.4", linestyle="--", label="code 0")[0])
+    keys.append(axis.fill_between([], [], color="0.93", label=f"gm_trimmed row, +-{GM_TRIMMED_LIMIT_PCT}%"))
+    axis.legend(handles=keys, fontsize=7, loc="upper right", ncol=2, framealpha=0.9)
+    axis.set_xlim(-45, 90)
+    axis.set_xlabel("Temperature (C)", fontsize=9)
+    axis.set_ylabel("gm against tt at 27 C, code 0 (%)", fontsize=9)
+    style(axis)
+
+    save(figure, "trim_temperature.png", "the trim and gmr benches (signoff sim)")
+    print("trim_temperature: " + ", ".join(
+        f"{name} code {codes[name]:+d}: untrimmed {(dict(curves[name, 0])[27.0] / typical - 1) * 100:+.2f}% "
+        f"trimmed {(dict(curves[name, codes[name]])[27.0] / typical - 1) * 100:+.2f}% at 27 C"
+        for name in CORNERS))
+
+
+# ------------------------------------------------------------------------------
 # Output current over temperature
 # ------------------------------------------------------------------------------
 def plot_output_temperature(replot):
@@ -520,6 +582,7 @@ def plot_layouts(replot):
 # ------------------------------------------------------------------------------
 FIGURES = {
     "gmr_temperature": plot_gmr_temperature,
+    "trim_temperature": plot_trim_temperature,
     "output_temperature": plot_output_temperature,
     "settle_pdrel_ss_cold": plot_settle_pdrel,
     "sink_compliance": plot_sink_compliance,

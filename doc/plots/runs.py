@@ -79,8 +79,8 @@ def signoff_sim(out, benches, corners, config=CONFIG, at=None, replot=False):
     out = os.path.join(PLOTS, out)
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners),
                "--samples", "0", "-j", str(JOBS), "--out", out]
-    if at:
-        command += ["--at", at]
+    for sweep in [at] if isinstance(at, str) else at or []:
+        command += ["--at", sweep]
     log = out + ".log"
 
     if replot:
