@@ -7,8 +7,11 @@
 .include loads.spice
 
 * The default reltol of 1e-3 left the replica's operating point up to 1% off
-* its own drain current in weak inversion.
-.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+* its own drain current in weak inversion. The .ac reruns the operating
+* point, and at ss_cold on the extracted leaves its first iteration found a
+* second solution where the pfet client carried nothing (gm 1.7 nS), so the
+* first iteration is skipped and every gm is held against its current.
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 noopiter
 
 * steady supply, pd low, pins at code 0
 vsupply supply 0 {vdd}
@@ -102,11 +105,16 @@ if abs(iservo) > 1e-3 * isink
   quit 1
 end
 set resistance_text = "$&resistance"
+set current_text = "$&isink"
 echo "R: $resistance_text ohm"
 ac lin 1 1k 1k
 let gm = abs(i(vholdp))
 let gm_r = gm * $resistance_text
 echo "pfet gm: $&gm S"
+if gm < 2 * $current_text
+  echo "pfet gm/I under 2 /V: the .ac found another operating point"
+  quit 1
+end
 echo "gm_r_pfet = $&gm_r"
 
 * nfet clients, one length at a time
@@ -129,10 +137,15 @@ while index <= 5
     quit 1
   end
   set resistance_text = "$&resistance"
+  set current_text = "$&irep"
   ac lin 1 1k 1k
   let gm = abs(i(vhold))
   let gm_r = gm * $resistance_text
   echo "nfet gm: $&gm S"
+  if gm < 2 * $current_text
+    echo "nfet gm/I under 2 /V: the .ac found another operating point"
+    quit 1
+  end
   echo "gm_r_nfet_$names[$case] = $&gm_r"
   let index = index + 1
 end

@@ -30,6 +30,9 @@ LSB = 0.0068
 DRIFT = 5e-4
 ALIVE = 0.5e-6
 
+# The replica runs near weak inversion, at gm/I of 20 to 30 /V.
+GM_OVER_I_LEAST = 2.0
+
 # Replica gm at tt and code 0 on the extracted leaves, from `signoff sim
 # signoff/granite_bias.toml gmr --corner tt --samples 0` (gm_us = 25.496).
 GM_TYPICAL = 25.496e-6
@@ -298,6 +301,11 @@ def replica_figures(values, code, name):
                         f"left in the drain source")
     if values["gm"] <= 0 or values["resistance"] <= 0:
         raise TrimError(f"{name}: gm {values['gm']:g} S, R {values['resistance']:g} ohm")
+
+    # The .ac reruns the operating point, which can land on another solution.
+    if values["gm"] < GM_OVER_I_LEAST * current:
+        raise TrimError(f"{name}: gm/I {values['gm'] / current:.3g} /V, the .ac left the "
+                        f"replica's operating point")
     return values["gm"], values["resistance"]
 
 

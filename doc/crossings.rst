@@ -233,13 +233,121 @@ ss_cold_rlow, where pull2 in the start-up pull-down falls 267.5 mV below
 vss. A first run with 5 x 5 um capacitors on the pull-down read 298 mV
 there (failure note 8.12), and the capacitors are now 6 x 6 um.
 
+1.4 Run with the trim
+---------------------
+
+The table gives every figure of ``make crossings`` after gb_rdeg gained its
+six-bit trim, on the five extracted leaves, with the pins low in every bench
+but the trim search. The trim bench chooses the code at 27 C and 1.8 V with
+the crossing's process and passives, and then runs the replica at the
+crossing's own temperature and supply. gm trimmed is the replica's gm
+against 25.496 uS, its value at tt and code 0. iout_min and iout_max are
+printed as missed at three corners, as before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gm*R
+     - Phase margin (deg)
+     - Settling after pd (us)
+     - Start-up current (nA)
+     - Rail excursion (mV)
+     - Sink compliance (%)
+     - Output (uA)
+     - Spread (%)
+     - Trim code
+     - Trim residual (%)
+     - gm trimmed (%)
+   * - ss_cold_rlow
+     - 1.3444
+     - 74.09
+     - 15.50
+     - 0.14
+     - 267.2 (pull2)
+     - 0.077
+     - 0.957
+     - 0.017
+     - -26
+     - 0.245
+     - +2.06
+   * - ff_hot_low
+     - 1.3513
+     - 71.74
+     - 12.78
+     - 0.39
+     - 183.1 (pull2)
+     - 0.093
+     - 1.346
+     - 0.003
+     - -24
+     - 0.114
+     - -3.03
+   * - ff_hot_rhigh
+     - 1.3555
+     - 73.26
+     - 16.58
+     - 48.8
+     - 73.3 (vgn)
+     - 0.102
+     - 1.009
+     - 0.001
+     - +18
+     - 0.326
+     - -3.16
+   * - sf_cold_low
+     - 1.3458
+     - 74.85
+     - 17.72
+     - 0.18
+     - 206.4 (pull2)
+     - 0.116
+     - 0.808
+     - 0.011
+     - 0
+     - 0.115
+     - +1.97
+   * - fs_hot_low
+     - 1.3534
+     - 72.62
+     - 13.74
+     - 0.30
+     - 170.5 (pull2)
+     - 0.075
+     - 1.159
+     - 0.007
+     - 0
+     - 0.275
+     - -2.71
+   * - ss_hot_low
+     - 1.3495
+     - 72.14
+     - 16.12
+     - 0.20
+     - 198.3 (pull2)
+     - 0.069
+     - 1.165
+     - 0.007
+     - -1
+     - 0.221
+     - -2.98
+
+Every block works at every crossing and every figure meets the row that
+holds it at the sign-off corners. The trim's own rows (trim_residual at most
+0.6%, gm_trimmed within 5%) are not in this configuration, and its figures
+meet them with room: the residual is at most 0.326% and the trimmed gm lies
+within -3.16 to +2.06%. The untrimmed gm spans 21.70 uS (ff_hot_rhigh) to
+30.58 uS (ss_cold_rlow), -14.9% to +19.9%. The excursion at ss_cold_rlow,
+267.2 mV on pull2, is the same as before the trim.
+
 2. Mismatch over 300 samples
 ============================
 
 The 30-seed rows of the specification estimate sigma within a factor of
 about 1.2 at 95% confidence. The top bench was therefore run once with 300
 fixed seeds at tt by ``make mismatch-long``, outside CI, with all five
-leaves extracted, the mains at 8/20 and the other sizes as signed off. The
+leaves extracted, the mains at 8/20, the trimmed gb_rdeg at code 0 and the
+other sizes as signed off. The
 interval is the chi-square interval of sigma, with the mean of 300 samples
 taken as exact. The aim for this run was a worst output of at most 1.05%.
 
@@ -252,44 +360,50 @@ The table gives sigma over mean of every output with its 95% interval.
      - Sigma/mean (%)
      - 95% interval (%)
    * - isnk0
-     - 0.970
-     - 0.898 to 1.054
+     - 1.015
+     - 0.940 to 1.104
    * - isnk1
-     - 0.923
-     - 0.854 to 1.003
+     - 1.007
+     - 0.933 to 1.095
    * - isnk2
-     - 0.984
-     - 0.911 to 1.070
+     - 1.043
+     - 0.965 to 1.134
    * - isnk3
-     - 0.941
-     - 0.871 to 1.023
+     - 1.043
+     - 0.965 to 1.134
    * - isnk4
-     - 1.000
-     - 0.926 to 1.087
+     - 1.028
+     - 0.951 to 1.117
    * - isnk5
-     - 0.962
-     - 0.891 to 1.046
+     - 1.027
+     - 0.951 to 1.116
    * - isnk6
-     - 0.942
-     - 0.872 to 1.024
+     - 1.031
+     - 0.954 to 1.121
    * - isnk7
-     - 0.964
-     - 0.893 to 1.048
+     - 1.050
+     - 0.972 to 1.141
    * - isrc0
-     - 0.874
-     - 0.809 to 0.950
+     - 0.903
+     - 0.836 to 0.981
    * - isrc1
-     - 0.870
-     - 0.806 to 0.946
+     - 0.881
+     - 0.816 to 0.958
    * - isrc2
-     - 0.843
-     - 0.781 to 0.917
+     - 0.853
+     - 0.790 to 0.927
    * - isrc3
-     - 0.901
-     - 0.834 to 0.980
+     - 0.882
+     - 0.817 to 0.959
 
-The worst output, isnk4, reads 1.000% (upper bound 1.087%), which meets the
-1.05% aim. A 300-sample run on the schematic of every block, made before
+The worst output, isnk7, reads 1.050% (upper bound 1.141%), at the 1.05%
+aim. The run was made after gb_rdeg gained its trim. The same command before
+the trim gave 1.000% worst (isnk4, 0.926 to 1.087%) and 0.92 to 1.00% for
+the sinks. The trim's devices change the order of the draws, so every seed
+draws other numbers, and the eight sinks move together because most of
+their spread is common to all outputs. R itself is not the cause: its own
+spread at code 0 is 0.126% by the kit's coefficient, against 0.117% for the
+eight long units before. A 300-sample run on the schematic of every block, made before
 the bypass capacitors and the OTA tail took their final sizes, gave 1.040%
 worst (isnk6). Only the PMOS mains on vg were doubled. The sink devices
 already stand at the model's L = 20 um, where a wider device lowers its

@@ -723,3 +723,16 @@ out by 0.06 um and the buses are 0.36 um wide. The driver nfets also lay
 more than 15 um from a p-tap (LU.2), so a tap row on vss runs between the
 switch row and the fixed row. Its metal1 first stopped 0.125 um short of the
 ring's (m1.2), and now runs in one strip from ring to ring.
+
+10.9 The .ac found another operating point
+------------------------------------------
+
+The client bench's pfet on a sink read gm·R = 0.0001 at ss_cold on the
+extracted leaves, against 0.872 on the schematic. Its operating point had
+needed source stepping, and the .ac that followed solved the operating
+point again, reached another solution by gmin stepping, and measured a gm
+of 1.7 nS on a device that the op had found carrying 0.715 uA. The bench
+printed the figure, because it checked the servo only at the op. The client
+deck now skips the first operating-point iteration (noopiter), which gives
+0.8723 at that corner, and the client and trim benches refuse a gm under
+2 /V times the device's current.

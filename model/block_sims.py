@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim_search  # noqa: E402
 
 BODIES = ROOT / "benches" / "model"
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 # production trim conditions, with the corner's process and passives
 TRIM_TEMP = 27.0
@@ -83,21 +82,10 @@ def write_deck(folder, name, includes, bias, temperature, overrides):
 
 
 def parse_values(text, expected, name):
-    values = {}
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line)
-        if not match:
-            continue
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise BlockError(f"{name}: garbled value in '{line.strip()}'")
-    if values.get("deck_done") != 1:
-        raise BlockError(f"{name}: the deck did not reach its end")
-    missing = [key for key in expected if key not in values]
-    if missing:
-        raise BlockError(f"{name}: no value for {', '.join(missing)}")
-    return {key: values[key] for key in expected}
+    try:
+        return trim_search.parse_output(text, expected, name)
+    except trim_search.TrimError as error:
+        raise BlockError(str(error)) from None
 
 
 def check_conditions(values, temperature, supply, name):

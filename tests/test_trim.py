@@ -256,6 +256,12 @@ def test_replica_dead_fails():
         trim.replica_figures(replica_values(replica_current=3e-12), 3, "dead")
 
 
+def test_replica_off_its_operating_point_in_the_ac_fails():
+    # gm of 1.7 nS at 0.7 uA, as an .ac that found the zero-current solution
+    with pytest.raises(trim.TrimError, match="gm/I"):
+        trim.replica_figures(replica_values(gm=1.7e-9), 3, "ac")
+
+
 def test_replica_at_the_wrong_code_fails():
     with pytest.raises(trim.TrimError, match="not -3"):
         trim.replica_figures(replica_values(), -3, "code")

@@ -226,7 +226,8 @@ def plot_trim_temperature(replot):
     keys = axis.get_legend_handles_labels()[0]
     keys.append(axis.plot([], [], color="0.4", linestyle="--", label="code 0")[0])
     keys.append(axis.fill_between([], [], color="0.93", label=f"gm_trimmed row, +-{GM_TRIMMED_LIMIT_PCT}%"))
-    axis.legend(handles=keys, fontsize=7, loc="upper right", ncol=2, framealpha=0.9)
+    axis.legend(handles=keys, fontsize=7, loc="center", bbox_to_anchor=(0.5, 0.68), ncol=3,
+                framealpha=0.9)
     axis.set_xlim(-45, 90)
     axis.set_xlabel("Temperature (C)", fontsize=9)
     axis.set_ylabel("gm against tt at 27 C, code 0 (%)", fontsize=9)

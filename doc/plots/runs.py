@@ -106,7 +106,9 @@ def signoff_sim(out, benches, corners, config=CONFIG, at=None, replot=False):
         match = RUN_LINE.match(line)
         if not match or match["bench"] not in places:
             continue
-        items = match["said"].split(", ")
+        # signoff sim shortens a long list of figures with "and N more"
+        said = re.sub(r" and \d+ more$", "", match["said"])
+        items = said.split(", ")
         if all(FIGURE_ITEM.match(item) for item in items):
             places[match["bench"]].append(match["where"])
         else:
