@@ -62,7 +62,10 @@ AR_HIGH_PO = 2.06e-2       # um, res_high_po relative
 # ------------------------------------------------------------------------------
 AREA_M1 = 176.0 * 1.0                 # M1 unit
 AREA_M2 = 4 * AREA_M1                 # four units
-AREA_R = 8 * 1.41 * 27.6              # eight res_high_po units
+# R at code 0 is 36 units in series and the 2-LSB and 1-LSB segments of two
+# and four units in parallel, 36.75 units in all, so its spread is one unit's
+# times sqrt(36 + 1/8 + 1/64) / 36.75
+AREA_R = 1.41 * 5.06 * 36.75 ** 2 / (36 + 1 / 8 + 1 / 64)
 AREA_MAIN = 8.0 * 20.0                # core mains, sources, sink feeder
 AREA_SINK = 6.0 * 20.0                # sink reference and sink mains
 AREA_OTA_INPUT = 8.0 * 1.0            # each input device
