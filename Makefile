@@ -55,10 +55,14 @@ clients: layout
 	signoff sim benches/crossings.toml clients --corner tt,ss_cold,ff_hot,$(CROSSINGS) \
 		--samples 0 -j 2 --out build/clients
 
-# 300 mismatch samples of the top bench at tt, outside CI
+# 600 mismatch samples of the top bench at tt, outside CI: seeds 1 to 300
+# and 301 to 600 apart, then together
+SAMPLE_LOG := build/mismatch/spec/top/tt_sample_%g/post.log
 mismatch-long: layout
-	signoff sim $(CONFIG) top --corner tt --samples 300 --out build/mismatch
-	$(PYTHON) benches/measure.py spread build/mismatch/spec/top/tt_sample_*/post.log
+	signoff sim $(CONFIG) top --corner tt --samples 600 --out build/mismatch
+	$(PYTHON) benches/measure.py spread $$(seq -f $(SAMPLE_LOG) 1 300)
+	$(PYTHON) benches/measure.py spread $$(seq -f $(SAMPLE_LOG) 301 600)
+	$(PYTHON) benches/measure.py spread $$(seq -f $(SAMPLE_LOG) 1 600)
 
 # datasheet plots into doc/, from runs in build/plots
 plots: layout

@@ -22,7 +22,7 @@ vload   vload 0 {vdd}
 xcore    vdd 0 pd vgn da vg vcp vr gb_core
 xrdeg    vr 0 vdd trim0 trim1 trim2 trim3 trim4 trim5 gb_rdeg
 xota     vdd 0 pd da vg ota_out vg gb_ota
-xstartup vdd 0 pd vg vcp vgn vr gb_startup
+xstartup vdd 0 pd vg vcp vgn vr da gb_startup
 xdist    vdd 0 pd vg vgn vcp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
 +        isrc0 isrc1 isrc2 isrc3 gb_dist
 cvg  vg  0 30f

@@ -34,6 +34,10 @@ class MeasureError(Exception):
     pass
 
 
+class DeadOutputError(MeasureError):
+    """An output that ends below the live threshold, which has no ratio."""
+
+
 # ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
@@ -536,6 +540,31 @@ def settle_time(time, currents, event, band=0.02, final_span=10e-6, alive=0.1e-6
     return latest - event, True
 
 
+def overshoot(time, currents, wake, final_span=10e-6, alive=0.1e-6):
+    """Worst ratio of an output's peak from wake on to its own final value.
+
+    wake is the start of the wake-up (the supply ramp's start, the pd
+    release). The final value is the mean over the last final_span. Returns
+    the ratio and the index of the output that gives it. A dead output has
+    no ratio.
+    """
+    time = np.asarray(time)
+    if wake < time[0] or wake >= time[-1]:
+        raise MeasureError(f"wake at {wake:g} s is outside the run ({time[0]:g} to {time[-1]:g} s)")
+    after = time >= wake
+    tail = time >= time[-1] - final_span
+    if tail.sum() < 2:
+        raise MeasureError("too few points in the final span")
+    worst = (-math.inf, None)
+    for index, current in enumerate(currents):
+        current = np.asarray(current)
+        final = current[tail].mean()
+        if final < alive:
+            raise DeadOutputError(f"output {index} ends at {final:.3g} A, below {alive:g} A: no overshoot ratio")
+        worst = max(worst, (current[after].max() / final, index))
+    return worst
+
+
 # ------------------------------------------------------------------------------
 # Loop gain by double injection
 # ------------------------------------------------------------------------------
@@ -621,11 +650,15 @@ def run_settle(arguments):
     names = OUTPUTS + ["ivdd_su"]
     columns = read_columns(arguments.file, ["time"] + names)
     time = columns["time"]
-    event = arguments.event
+    event, wake = arguments.event, arguments.wake
     if event is None:
-        event = read_values(arguments.event_file).get("event")
-        if event is None:
-            raise MeasureError(f"{arguments.event_file}: no line 'event'")
+        times = read_values(arguments.event_file)
+        for name in ("event", "wake"):
+            if name not in times:
+                raise MeasureError(f"{arguments.event_file}: no line '{name}'")
+        event, wake = times["event"], times["wake"]
+    elif wake is None:
+        raise MeasureError("--event needs --wake")
     seconds, settled = settle_time(time, [columns[name] for name in OUTPUTS], event)
     if not settled:
         print("not settled: an output is outside 2% at the end of the run, or dead")
@@ -633,6 +666,17 @@ def run_settle(arguments):
     startup = columns["ivdd_su"][tail].mean()
     print(f"settle_us = {seconds * 1e6:.4g}")
     print(f"startup_na = {startup * 1e9:.4g}")
+    # A dead output already fails the settling figure. The overshoot figure is
+    # then left unprinted, so its own rows report no value rather than a ratio.
+    try:
+        ratio, index = overshoot(time, [columns[name] for name in OUTPUTS], wake)
+    except DeadOutputError as error:
+        print(f"no release_overshoot: {error}")
+    else:
+        worst = np.where(time >= wake, columns[OUTPUTS[index]], -np.inf)
+        peak = time[np.argmax(worst)]
+        print(f"worst overshoot: {OUTPUTS[index]}, peak {(peak - wake) * 1e6:.3g} us after the wake")
+        print(f"release_overshoot = {ratio:.4g}")
     if arguments.rails:
         netlist = ip_netlist()
         rail, junction = net_excursions(netlist, read_net_columns(arguments.rails, netlist))
@@ -689,7 +733,8 @@ def main(argv=None):
     settle.add_argument("file")
     when = settle.add_mutually_exclusive_group(required=True)
     when.add_argument("--event", type=float, help="event time in seconds")
-    when.add_argument("--event-file", help="file with a line 'event SECONDS'")
+    when.add_argument("--event-file", help="file with lines 'event SECONDS' and 'wake SECONDS'")
+    settle.add_argument("--wake", type=float, help="start of the wake-up in seconds, with --event")
     settle.add_argument("--rails", help="wrdata file of the nets that nets.spice names")
     settle.set_defaults(action=run_settle)
     nets = commands.add_parser("nets", help=f"text of {NETS_FILE}, from the cells")

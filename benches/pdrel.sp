@@ -6,7 +6,7 @@
 .include loads.spice
 
 .param tstart=1u tramp=10u pdhigh={vdd} trelease=60u tpulse=1 pulse_width=1u
-.param tevent={trelease} tstop={trelease+150u}
+.param tevent={trelease} twake={trelease} tstop={trelease+150u}
 .include fixture.spice
 .include settle.spice
 

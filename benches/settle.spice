@@ -9,8 +9,9 @@
 * every net of the IP, as ip_nets
 .include nets.spice
 
-* event and stop times for the control section
+* event, wake and stop times for the control section
 vmark_event mark_event 0 {tevent}
+vmark_wake  mark_wake  0 {twake}
 vmark_stop  mark_stop  0 {tstop}
 .tran {tstop/4000} {tstop} 0 {tstop/2000}
 
@@ -18,7 +19,7 @@ vmark_stop  mark_stop  0 {tstop}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save mark_event mark_stop vvdd_meter#branch vsu_meter#branch $ip_nets
+save mark_event mark_wake mark_stop vvdd_meter#branch vsu_meter#branch $ip_nets
 + v.xl_isnk0.vmeter#branch v.xl_isnk1.vmeter#branch v.xl_isnk2.vmeter#branch
 + v.xl_isnk3.vmeter#branch v.xl_isnk4.vmeter#branch v.xl_isnk5.vmeter#branch
 + v.xl_isnk6.vmeter#branch v.xl_isnk7.vmeter#branch v.xl_isrc0.vmeter#branch
@@ -43,7 +44,9 @@ let isrc2 = i(v.xl_isrc2.vmeter)
 let isrc3 = i(v.xl_isrc3.vmeter)
 let ivdd_su = i(vsu_meter)
 wrdata settle.txt isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 ivdd_su
+let twake = v(mark_wake)[0]
 echo "event $&tevent" > event.txt
+echo "wake $&twake" >> event.txt
 
 * every net of the IP for the rails and junctions
 wrdata rails.txt $ip_nets

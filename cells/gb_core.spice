@@ -48,7 +48,8 @@ xcvg4   vdd vg  sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xinvp   pdb pd  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvn   pdb pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdvg   vg  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdda   da  pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* da has no switch of its own. In power-down the start-up's join holds it a
+* threshold below vg.
 xpdvgn  vgn pd  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends gb_core

@@ -7,7 +7,7 @@
 xcore    vdd vss pd vgn da vg vcp vr gb_core
 xrdeg    vr vss vdd trim0 trim1 trim2 trim3 trim4 trim5 gb_rdeg
 xota     vdd vss pd da vg vgn vg gb_ota
-xstartup vdd_su vss pd vg vcp vgn vr gb_startup
+xstartup vdd_su vss pd vg vcp vgn vr da gb_startup
 xdist    vdd vss pd vg vgn vcp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
 +        isrc0 isrc1 isrc2 isrc3 gb_dist
 

@@ -340,18 +340,183 @@ within -3.16 to +2.06%. The untrimmed gm spans 21.70 uS (ff_hot_rhigh) to
 30.58 uS (ss_cold_rlow), -14.9% to +19.9%. The excursion at ss_cold_rlow,
 267.2 mV on pull2, is the same as before the trim.
 
-2. Mismatch over 300 samples
+1.5 Run with the injection limit
+--------------------------------
+
+``make crossings`` was run again after the start-up gained its injection
+limit and the da join and gb_core was redrawn, on the five extracted leaves.
+The pdrel bench now also prints release_overshoot, the peak of the worst
+output over its own final value after the release. The table gives the
+wake-up figures, with the earlier start-up's from the pdrel bench of the
+same configuration run at the same corners before the change (earlier
+extracted leaves).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Overshoot
+     - Overshoot before
+     - Settling after pd (us)
+     - Settling before (us)
+     - Start-up current (nA)
+     - Rail excursion (mV)
+     - pd current (nA)
+   * - ss_cold_rlow
+     - 1.000
+     - 2.766
+     - 10.77
+     - 15.45
+     - 0.141
+     - 207.2, pull2
+     - 1.42
+   * - ff_hot_low
+     - 1.000
+     - 2.441
+     - 13.75
+     - 12.80
+     - 0.401
+     - 146.3, armed
+     - 4.66
+   * - ff_hot_rhigh
+     - 1.351
+     - 5.165
+     - 13.07
+     - 16.58
+     - 48.76
+     - 184.5, armed
+     - 5.25
+   * - sf_cold_low
+     - 1.000
+     - 2.837
+     - 14.03
+     - 17.77
+     - 0.181
+     - 158.4, pull2
+     - 1.55
+   * - fs_hot_low
+     - 1.000
+     - 2.406
+     - 13.94
+     - 13.80
+     - 0.306
+     - 103.8, kick
+     - 3.32
+   * - ss_hot_low
+     - 1.000
+     - 2.650
+     - 16.87
+     - 16.16
+     - 0.206
+     - 114.4, pdb
+     - 3.64
+
+The worst overshoot is at ff_hot_rhigh, 1.351 against the row's 1.5, and
+settling is at most 16.87 us (ss_hot_low). The other benches of the command
+read as in section 1.4 within a few parts in 10^4: gm·R 1.3444 to 1.3555,
+sink compliance at most 0.116%, and the phase margin 71.56 to 74.73 deg
+(ff_hot_low the lowest), 0.12 to 0.18 deg under section 1.4, and the trim codes,
+residuals and trimmed gm of section 1.4 unchanged (codes -26 to +18, residual
+at most 0.33%, trimmed gm -3.16 to +2.06%). iout_min and iout_max are printed
+as missed at three corners, as before, so the command ends with an exit
+status of 1.
+
+2. Mismatch over 600 samples
 ============================
 
 The 30-seed rows of the specification estimate sigma within a factor of
-about 1.2 at 95% confidence. The top bench was therefore run once with 300
-fixed seeds at tt by ``make mismatch-long``, outside CI, with all five
-leaves extracted, the mains at 8/20, the trimmed gb_rdeg at code 0 and the
-other sizes as signed off. The
-interval is the chi-square interval of sigma, with the mean of 300 samples
-taken as exact. The aim for this run was a worst output of at most 1.05%.
+about 1.2 at 95% confidence. The top bench was therefore run with 600 fixed
+seeds at tt by ``make mismatch-long``, outside CI, with all five leaves
+extracted, after gb_core was redrawn compact and the start-up gained its
+injection limit. The command prints seeds 1 to 300 (the draw of the earlier
+300-sample runs), seeds 301 to 600, and all 600. The interval is the
+chi-square interval of sigma, with the mean taken as exact. The aim for
+this run was a worst output of at most 1.05% over 300 samples.
 
-The table gives sigma over mean of every output with its 95% interval.
+The table gives sigma over mean of every output for each draw, and the 95%
+interval over all 600.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Seeds 1 to 300 (%)
+     - Seeds 301 to 600 (%)
+     - All 600 (%)
+     - 95% interval, 600 (%)
+   * - isnk0
+     - 1.014
+     - 1.104
+     - 1.059
+     - 1.003 to 1.123
+   * - isnk1
+     - 1.010
+     - 1.066
+     - 1.038
+     - 0.982 to 1.100
+   * - isnk2
+     - 1.015
+     - 1.090
+     - 1.053
+     - 0.997 to 1.117
+   * - isnk3
+     - 1.013
+     - 1.058
+     - 1.035
+     - 0.980 to 1.097
+   * - isnk4
+     - 1.040
+     - 1.114
+     - 1.078
+     - 1.020 to 1.143
+   * - isnk5
+     - 1.035
+     - 1.137
+     - 1.087
+     - 1.029 to 1.152
+   * - isnk6
+     - 1.025
+     - 1.081
+     - 1.053
+     - 0.997 to 1.116
+   * - isnk7
+     - 1.005
+     - 1.100
+     - 1.053
+     - 0.997 to 1.116
+   * - isrc0
+     - 0.927
+     - 0.950
+     - 0.941
+     - 0.890 to 0.997
+   * - isrc1
+     - 0.909
+     - 0.926
+     - 0.920
+     - 0.871 to 0.975
+   * - isrc2
+     - 0.930
+     - 0.981
+     - 0.957
+     - 0.906 to 1.014
+   * - isrc3
+     - 0.933
+     - 0.958
+     - 0.948
+     - 0.897 to 1.005
+
+Over seeds 1 to 300 the worst output is isnk4 at 1.040% (interval 0.963 to
+1.130%), within the 1.05% aim. Over seeds 301 to 600 it is isnk5 at 1.137%
+(1.053 to 1.236%), which misses the aim, and over all 600 isnk5 reads
+1.087% (1.029 to 1.152%), so the design's worst output lies a little above
+the aim, with most of the spread common to the eight sinks. The two draws of
+300 differ by about their own confidence intervals. The 30-seed rows read
+0.73 to 0.89% for the sinks and 0.79 to 0.92% for the sources in the top
+run, well within the specification's 1.5%.
+
+Seeds 1 to 300 read 1.040% worst against 1.050% in the run before the
+redraw, given below for comparison. The new start-up devices change the
+order of the draws, as the trim's did, so each seed draws other numbers.
 
 .. list-table::
    :header-rows: 1
@@ -396,8 +561,8 @@ The table gives sigma over mean of every output with its 95% interval.
      - 0.882
      - 0.817 to 0.959
 
-The worst output, isnk7, reads 1.050% (upper bound 1.141%), at the 1.05%
-aim. The run was made after gb_rdeg gained its trim. The same command before
+In that run the worst output, isnk7, read 1.050% (upper bound 1.141%), at the
+1.05% aim. It was made after gb_rdeg gained its trim. The same command before
 the trim gave 1.000% worst (isnk4, 0.926 to 1.087%) and 0.92 to 1.00% for
 the sinks. The trim's devices change the order of the draws, so every seed
 draws other numbers, and the eight sinks move together because most of

@@ -23,6 +23,10 @@ is built, and its rows are in section 5 with R32, R33 and R35, which a later
 review of the trim plan found. R30 belongs to the macro, which is not built
 yet and stays listed in signoff/pending.
 
+Reading the output waveforms of the landed design found R31, and the review
+of the trim plan found R34 beside R32, R33 and R35. Section 6 holds R31 and
+R34.
+
 2. Findings
 ===========
 
@@ -372,3 +376,43 @@ extracted leaves.
        res and cap low).
      - trim_dnl at ss_hot.
 
+6. Findings on the wake-up and the macro
+========================================
+
+The table lists the finding on the wake-up, which is built, and the finding
+on the macro's netlist, which is not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - At every pd release, 10 us ramp and pd pulse every output rose to
+       1.6 to 5.2 times its final value for several microseconds, at every
+       corner. The injector lifted vgn to 1.2 V against 0.42 V before kick
+       rose, and M2 pulled vg 0.3 V under its final value. The 2% settling
+       rows pass and cannot see it.
+     - major
+     - The injector's gate is turned off once a 34/0.35 replica of M1 on
+       vgn carries more than a 0.42/20 pull-up, which holds vgn about
+       1.3 n·UT above its operating point, and da is joined to vg until
+       kick rises (failure notes 11.1 to 11.10).
+     - release_overshoot_ramp (10 us and 1 ms), release_overshoot_pd and
+       release_overshoot_pulse at every corner, their trim variants at
+       codes -32 and +31, and `make crossings`.
+   * - R34
+     - Once the top netlist holds kit devices only, every locked row runs
+       with no wire capacitance between the leaves and no M2 well
+       junction, and supply rejection at ss_cold reads 60.33 %/V against
+       58.07.
+     - minor
+     - The capacitors move to a bench include attached by hierarchical
+       name, with a check that every named net exists. Not built: it
+       belongs to the macro, which signoff/pending lists.
+     - psrr at ss_cold and loop at ff_hot before and after the move, once
+       the macro is built.

@@ -736,3 +736,181 @@ printed the figure, because it checked the servo only at the op. The client
 deck now skips the first operating-point iteration (noopiter), which gives
 0.8723 at that corner, and the client and trim benches refuse a gm under
 2 /V times the device's current.
+
+11. Wake-up and compact core
+============================
+
+11.1 Every output overshot at every wake
+----------------------------------------
+
+Reading the output waveforms of the settling benches showed that every
+output rose to several times its final value after each pd release, 10 us
+ramp and pd pulse. The settling rows allow any excursion that ends in time,
+so they passed. The injector lifted vgn to 1.22 V against its final 0.42 V
+(tt) before kick rose, M2 then pulled vg to 0.22 V against its final
+0.53 V while vcp was still near vss, and the OTA took about 10 us to bring
+vgn back. The table gives release_overshoot, the peak of the worst output
+over its final value, as `signoff sim` printed it for the earlier start-up
+on the extracted leaves. A 1 ms ramp gave 1.00 at every corner and code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pdrel, code 0
+     - 4.30
+     - 3.35
+     - 4.52
+   * - pdrel, code -32
+     - 4.81
+     - 3.79
+     - 4.99
+   * - pdrel, code +31
+     - 3.72
+     - 2.85
+     - 3.96
+   * - ramp 10 us, code 0
+     - 4.23
+     - 3.34
+     - 3.14
+   * - ramp 10 us, code -32
+     - 4.75
+     - 3.78
+     - 3.65
+   * - pulse, code 0
+     - 4.30
+     - 3.35
+     - 4.53
+
+At the six crossings pdrel read 2.41 (fs_hot_low) to 5.17 (ff_hot_rhigh).
+Settling after pd release was 15.5, 19.4 and 13.3 us. The outputs are now
+held by the rows release_overshoot_ramp, _pd, _pulse and their trim-code
+variants, and the start-up was changed as the notes below describe.
+
+11.2 The probe runs
+-------------------
+
+Notes 11.3 to 11.8 come from pdrel, ramp and pulse runs with the start-up
+(and, where a note says so, the core and top netlists) as schematics and
+the other leaves extracted from their earlier layouts, at tt, ss_cold and
+ff_hot and at codes -32 and +31. The figures quoted are release_overshoot
+and settle_us as measure.py prints them.
+
+11.3 A limit on vgn alone was slow at ss_cold
+---------------------------------------------
+
+A pass device between the injector and vgn, cut when a replica of M1 on vgn
+carries more than a small pull-up's current, held vgn a fixed step above its
+operating point. Sized for 1.34 at ff_hot and code -32, it settled in
+21.6 us at ss_cold (24.6 us at code -32), and sized for 18.7 us there it gave
+1.48 at ff_hot. Two things cost the time at ss_cold. After kick rose, da was
+still at vss, so the OTA pulled vgn 12 to 15 mV under its operating point at
+full slew and the outputs recovered over about 10 us. The limit itself sat
+2.8 n·UT above the operating point at ss_cold against 3.7 n·UT at ff_hot
+(74 and 148 mV), because the pull-up ran in triode at 1.62 V behind an nfet
+pass device.
+
+11.4 A second pull on vg overshot at ff_hot
+-------------------------------------------
+
+An nfet of a quarter of M1's width on vgn, switched onto vg until kick rose,
+settled ss_cold in 14.4 us, but kick rises late at ff_hot, where the
+pull-down stack is strongest, and vg was pulled 110 mV under its final
+value: 1.69 at ff_hot and 1.95 at code -32. A pfet limiter in series, biased
+from two pfet diodes, found no operating point at ss_cold, because the
+diode stack floats while feed is off in power-down.
+
+11.5 A vgn replica on kick rose too late
+----------------------------------------
+
+An nfet on vgn from kick to vss, meant to make kick compare the mains with
+M1 at every corner, added to the pull-down and delayed kick further. It
+gave 2.0 to 2.6 at ff_hot and raised the start-up current to 53 to 73 nA.
+
+11.6 Joining da to vg lifted vgn through Cc
+-------------------------------------------
+
+Joining da to vg until kick rises lets M1 help pull vg down, stops the
+joined node where both mains carry the pair's current, and lets da leave
+from vg's level, which removed the slow recovery of note 11.3. With da still
+pulled to vss in power-down, the join lifted da by about 1 V at release, Cc
+carried that step onto vgn, and ff_hot read 1.54 to 2.77. The core's da
+switch was removed, so the join holds da a threshold below vg in
+power-down and da falls with vg at release.
+
+11.7 The limit moved with the corner
+------------------------------------
+
+With the join, an nfet pass device (standard or lvt) still left the limit
+10 mV above the operating point at ss_cold and 51 mV at ff_hot (21.5 us at
+ss_cold for 1.34 at ff_hot and code -32). A pfet pass device driven by an
+inverter that trips low keeps the pull-up in saturation, which narrowed the
+spread to 1.07 to 1.55 n·UT. With the replica at M1's length, a size that
+settled ss_cold in 13.4 us still gave 1.54 at ff_hot.
+
+11.8 A short replica evened the corners
+---------------------------------------
+
+A replica 0.35 um long has a threshold that rises more at ss and cold and
+less at ff and hot than M1's, which lifts the limit at ss_cold and lowers
+it at ff_hot. At 34/0.35 the probe runs gave 1.01, 1.00 and 1.11 at tt,
+ss_cold and ff_hot (1.28 at ff_hot and code -32), settling in 8.5, 13.1 and
+8.0 us, and 1.00 to 1.32 at the six crossings (ff_hot_rhigh the highest).
+This replica was drawn, and note 11.10 gives the last change, which put the
+limit on the injector's own gate.
+
+11.9 Compact core layout
+------------------------
+
+The folded mirror first left the da link to Cc's top plate in the gap
+between the two turned MIM units, where the array has no top metal, and
+LVS found Cc's top plate unconnected. The link now lands over the second
+unit. The first placement also put Cc 7.7 um from M2's vr wiring, under
+the 8.85 um of the earlier layout, and Cc moved 6 um right, which raised
+the area from 9,327 to 9,723 um2.
+
+11.10 Two new nets went past vss
+--------------------------------
+
+The first drawn limit put a pfet pass device between the injector and vgn.
+The net between them floats in power-down, and at release at ff_hot the
+injector's channel charge drove it to -390 mV (rail_excursion_pd, extracted
+leaves). The injector's gate is now the limit's own output, armedb, so the
+pass device and its net are gone. The kick inverter's output went to
+-379 mV in the pulse bench at ss_cold, because the 1/0.5 power-down switch
+pulled kick down in about a nanosecond and the 2.9 fF between the two lines
+carried the edge before the inverter could follow. The switch is now
+0.42/4, and the worst inner net over every ramp, release, pulse and code step
+is 190.5 mV (ss_cold).
+
+11.11 A dead output stopped the settling figure
+-----------------------------------------------
+
+Under the injector_off fault every output stays dead. The new overshoot
+figure then refused to divide by a dead final value and made the bench's
+post step exit non-zero, so settle_pd gave no value and the fault counted as
+not caught. A dead output now leaves release_overshoot unprinted (its rows
+report no value) while settle_us still reports the whole window, and the
+fault is caught by settle_pd again.
+
+11.12 Start-up layout
+---------------------
+
+The redrawn gb_startup first broke licon.2 where the n-tap ring of the new
+pull-up column met the main ring, and m1.6 on the unused gate contacts of
+the 34 um replica and, after the pass device was shortened, on its own
+gate contact. The ring's last contacts were dropped and the contacts joined
+or grown. cut_na, printed in nA, was first read as a figure missing its
+unit prefix, and the bench now declares it as printed.
+
+11.13 Power-down current rose
+-----------------------------
+
+With da no longer pulled to vss, the join holds it about a threshold below
+vg in power-down, so M1 has about 1.1 V across it while off. pd_current
+rose from 0.32 to 2.01 nA at tt and from 2.74 to 4.81 nA at ff_hot (top run,
+extracted leaves), against the design's own 100 nA row. This was accepted
+for the join's gain in settling.

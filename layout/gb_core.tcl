@@ -85,6 +85,11 @@ proc strip_via {x y {height 0.6}} {
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
+# The pair fills the lower left, the mirror rows and the vg capacitor the
+# upper part, and Cc the lower right over the switch row. The cascodes stand
+# right of the mirror, clear of both capacitors. Small devices added later
+# can go right of the cascodes or under Cc below the switch row.
+set width      147.1
 set height     66.1
 set centre     47.465
 set pair_y     20.0
@@ -106,20 +111,34 @@ set da_y2  37.2
 set vg_y1  37.8
 set vg_y2  38.8
 
-# mirror rows
-set main_x    102.285
-set main_y    41.32
-set cascode_y 47.2
-set sa_y      51.5
-set sb_y      52.3
-set switch_y  55.5
-set cap_y     39.2
+# mirror rows, the upper row sharing the lower row's top ring
+set main_x     62.205
+set main_y     41.32
+set row_pitch  3.31
+set cap_y      39.2
+
+# right column
+set jumper_a   124.6
+set jumper_b   126.4
+set cascode_a  128.5
+set cascode_b  136.5
+set cascode_y  51.5
+set vcp_x      132.5
+
+# switch row under Cc, whose plates stand at least as far from the vr wiring
+# of M2cd as the vg capacitor's stand from the pair
+set switch_y   26.0
+set cc_x       121.4
+set clamp_a    98.5
+set clamp_b    101.9
 
 # rails and risers
-set vdd_rail   199.5
-set vss_riser  138.0
-set vgn_riser  148.0
+set vdd_rail   146.4
+set vss_riser  95.7
+set vgn_riser  104.0
 set vg_riser   30.0
+set pd_x       129.5
+set vdd_link   65.3
 
 # ------------------------------------------------------------------------------
 # Core pair
@@ -231,11 +250,9 @@ set dnw_left   [pair_well m2ab $well_left  18 vr  vg {6 12} {3 14} {5 13}]
 set dnw_centre [pair_well m1   $centre     10 vss da {4 6}  {1 8}  {3 7}]
 set dnw_right  [pair_well m2cd $well_right 18 vr  vg {6 12} {3 14} {5 13}]
 
-# deep n-well rings on vdd
+# deep n-well rings on vdd, carried on to the clamp drains under Cc
 set ring_y [expr {[lindex $dnw_left 3] + 0.03}]
-hwire m1 $ring_y [expr {[lindex $dnw_left 0] - 0.4}] [expr {$vdd_rail + 0.9}] 0.29
-via_at via1 $vdd_rail $ring_y 0.3
-rect m1 [expr {$vdd_rail - 0.3}] [expr {$ring_y - 0.25}] [expr {$vdd_rail + 0.9}] [expr {$ring_y + 0.25}]
+hwire m1 $ring_y 0.1 [expr {$clamp_b - 0.3}] 0.29
 
 # substrate ties on vss between the deep n-wells
 foreach {gap_left gap_right} [list [lindex $dnw_left 2] [lindex $dnw_centre 0] \
@@ -252,245 +269,263 @@ foreach {gap_left gap_right} [list [lindex $dnw_left 2] [lindex $dnw_centre 0] \
 # ------------------------------------------------------------------------------
 # Channels and rails
 # ------------------------------------------------------------------------------
-# Channels run on met3 below the mirror rows. Risers on met2 cross the mains
-# row between its drain contacts.
-rect m3 6.0   $vr_y1  89.0  $vr_y2
-rect m3 0.0   $vss_y1 [expr {$vss_riser + 0.5}] $vss_y2
-rect m3 0.0   $vgn_y1 [expr {$vgn_riser + 0.5}] $vgn_y2
-rect m3 0.0   $da_y1  175.0 $da_y2
-rect m3 13.5  $vg_y1  192.0 $vg_y2
+# Channels run on met3 between the pair and the mirror. vgn runs over the top
+# edge of Cc's bottom plates and joins them, and vg joins the plates of the vg
+# capacitor above it.
+rect m3 6.0 $vr_y1  89.0  $vr_y2
+rect m3 0.0 $vss_y1 [expr {$vss_riser + 0.3}] $vss_y2
+rect m3 0.0 $vgn_y1 [expr {$cc_x + 23.9}] $vgn_y2
+rect m3 0.0 $da_y1  [expr {$cascode_a - 0.345}] $da_y2
+rect m3 0.0 $vg_y1  [expr {$cascode_b - 0.345}] $vg_y2
 
-vwire m2 $vdd_rail [expr {$ring_y - 0.5}] $height 2.0
+proc channel_mid {name} {
+    global ${name}_y1 ${name}_y2
+    return [expr {([set ${name}_y1] + [set ${name}_y2]) / 2.0}]
+}
+
+vwire m2 $vdd_rail [expr {$switch_y + 1.9}] $height 1.4
 
 # ------------------------------------------------------------------------------
 # Mirror mains
 # ------------------------------------------------------------------------------
-# One row of ten 2 um fingers, D A A B B B B A A D. Diffusions from the left:
-# vdd vdd sa vdd sb vdd sb vdd sa vdd vdd. Gates are contacted at the bottom
-# only, so the vdd contacts reach the top ring straight up on met1.
+# Two rows of six 2 um fingers, drawn alike: D A A B B D below and D B B A A D
+# above, so that A and B share one centroid. Diffusions from the left are
+# vdd vdd sa vdd sb vdd vdd below and vdd vdd sb vdd sa vdd vdd above. Gates
+# are contacted at the bottom only, so the vdd contacts reach each row's top
+# ring straight up on met1. The drains go on met2 tracks over the diffusions
+# to two jumpers right of the rows.
 set main_l       20
-set main_fingers 10
-device mains sky130_fd_pr__pfet_01v8 $main_x $main_y \
-    [list w 2 l $main_l nf $main_fingers guard 1 topc 0 botc 1 viagt 100]
-set strip_y1  [expr {$main_y - 0.82}]
-set strip_y2  [expr {$main_y + 1.18}]
-set strip_mid [expr {($strip_y1 + $strip_y2) / 2.0}]
-set gate_y1   [expr {$main_y - 1.255}]
-set gate_y2   [expr {$main_y - 1.025}]
-set main_ring [expr {$main_y + 1.655}]
+set main_fingers 6
+set lower_y $main_y
+set upper_y [expr {$main_y + $row_pitch}]
 
 proc main_diff {k} {
     global main_x main_l main_fingers
     return [diff_x $main_x $main_l $main_fingers $k]
 }
 
-# gate line on vg over fingers 1 to 8
-rect m1 [expr {[main_diff 1] + 0.165}] $gate_y1 [expr {[main_diff 8] + 20.125}] $gate_y2
-via_at via1 $vg_riser [expr {$main_y - 1.205}] 0.26
-vwire m2 $vg_riser [expr {($vg_y1 + $vg_y2) / 2.0}] [expr {$main_y - 0.985}] 0.4
-via_at via2 $vg_riser [expr {($vg_y1 + $vg_y2) / 2.0}] 0.4
+# row name, centre, and drain net with track height of diffusions 2 and 4
+set rows [list \
+    lower $lower_y sa [expr {$lower_y + 0.7}]  sb [expr {$lower_y - 0.35}] \
+    upper $upper_y sb [expr {$upper_y + 0.7}]  sa [expr {$upper_y - 0.35}]]
+foreach {row y net2 track2 net4 track4} $rows {
+    device mains_$row sky130_fd_pr__pfet_01v8 $main_x $y \
+        [list w 2 l $main_l nf $main_fingers guard 1 topc 0 botc 1 viagt 100]
+    set strip_y1 [expr {$y - 0.82}]
+    set strip_y2 [expr {$y + 1.18}]
+    set gate_y1  [expr {$y - 1.255}]
+    set gate_y2  [expr {$y - 1.025}]
+    set ring     [expr {$y + 1.655}]
 
-# end dummies: gate on the outer vdd contact
-rect m1 [expr {[main_diff 0] - 0.115}] $gate_y1 [expr {[main_diff 0] + 0.4}] [expr {$strip_y1 + 0.1}]
-rect m1 [expr {[main_diff 10] - 0.4}] $gate_y1 [expr {[main_diff 10] + 0.115}] [expr {$strip_y1 + 0.1}]
+    # gate line on vg over fingers 1 to 4
+    rect m1 [expr {[main_diff 1] + 0.165}] $gate_y1 [expr {[main_diff 4] + 20.125}] $gate_y2
+    via_at via1 $vg_riser [expr {$y - 1.14}] 0.26
 
-# vdd contacts up to the ring
-foreach k {0 1 3 5 7 9 10} {
-    set dx [main_diff $k]
-    rect m1 [expr {$dx - 0.115}] [expr {$strip_y2 - 0.1}] [expr {$dx + 0.115}] [expr {$main_ring - 0.1}]
+    # end dummies: gate on the outer vdd contact
+    rect m1 [expr {[main_diff 0] - 0.115}] $gate_y1 [expr {[main_diff 0] + 0.4}] [expr {$strip_y1 + 0.1}]
+    rect m1 [expr {[main_diff 6] - 0.4}] $gate_y1 [expr {[main_diff 6] + 0.115}] [expr {$strip_y1 + 0.1}]
+
+    # vdd contacts up to the ring, which reaches the left riser
+    foreach k {0 1 3 5 6} {
+        set dx [main_diff $k]
+        rect m1 [expr {$dx - 0.115}] [expr {$strip_y2 - 0.1}] [expr {$dx + 0.115}] [expr {$ring - 0.1}]
+    }
+    rect m1 0.1 [expr {$ring - 0.115}] 1.0 [expr {$ring + 0.115}]
+
+    # drains onto their tracks, which run to the jumpers
+    foreach {k net track} [list 2 $net2 $track2 4 $net4 $track4] {
+        set dx [main_diff $k]
+        strip_via $dx $track
+        set jumper [expr {$net eq "sa" ? $jumper_a : $jumper_b}]
+        hwire m2 $track [expr {$dx - 0.3}] [expr {$jumper + 0.15}] 0.3
+        via_at via1 $jumper $track 0.26
+    }
 }
-via_at via1 $vdd_rail $main_ring 0.26
 
-# drains up to the sa and sb buses
-foreach {k bus_y} [list 2 $sa_y 8 $sa_y 4 $sb_y 6 $sb_y] {
-    set dx [main_diff $k]
-    strip_via $dx $strip_mid 1.2
-    vwire m2 $dx $strip_mid [expr {$bus_y + 0.3}]
-    via_at via1 $dx $bus_y 0.26
-}
+# vdd riser at the left edge, from the deep n-well ring up to the vg plate link
+vwire m1 0.4 [expr {$ring_y - 0.145}] [expr {$vdd_link + 0.3}] 0.6
+
+# vg riser from its channel to both gate lines, over finger 1 where no track runs
+vwire m2 $vg_riser [channel_mid vg] [expr {$upper_y - 0.92}] 0.4
+via_at via2 $vg_riser [channel_mid vg] 0.4
 
 # ------------------------------------------------------------------------------
 # Cascodes
 # ------------------------------------------------------------------------------
-# Each cascode sits below its power-down switch, so that the drain riser runs
-# straight from the switch through the cascode down to its channel.
-set cascode_a 175.25
-set cascode_b 192.25
-foreach {name x} [list casa $cascode_a casb $cascode_b] {
+# The jumpers carry sa and sb from the tracks up to the cascode sources and
+# down to the clamps. The drains drop straight down on met2, da to its channel
+# and vg through its channel to the vg switch below.
+foreach {name x bottom} [list casa $cascode_a [expr {$da_y1 - 0.1}] \
+        casb $cascode_b $switch_y] {
     device $name sky130_fd_pr__pfet_01v8_lvt $x $cascode_y \
         {w 5 l 1 nf 1 guard 1 topc 1 botc 1 viagb 100}
-    rect nwell [expr {$x - 1.48}] [expr {$main_ring - 0.3}] \
-        [expr {$x + 1.48}] [expr {$cascode_y - 3.4}]
-    rect m1 [expr {$x - 0.3}] [expr {$main_ring - 0.1}] \
-        [expr {$x + 0.3}] [expr {$cascode_y - 3.33 + 0.1}]
-    strip_via [expr {$x - 0.645}] [expr {$cascode_y - 1.0}] 1.2
-    strip_via [expr {$x + 0.645}] [expr {$cascode_y + 1.0}] 1.2
+    set dx [expr {$x - 0.645}]
+    strip_via $dx [expr {$cascode_y - 1.6}]
+    vwire m2 $dx $bottom [expr {$cascode_y - 1.3}]
 }
+via_at via2 [expr {$cascode_a - 0.645}] [channel_mid da] 0.4
+via_at via2 [expr {$cascode_b - 0.645}] [channel_mid vg] 0.4
 
-# sources up to the buses
-foreach {x bus_y} [list $cascode_a $sa_y $cascode_b $sb_y] {
+# sources from the jumpers
+foreach {x jumper y} [list $cascode_a $jumper_a [expr {$cascode_y + 1.0}] \
+        $cascode_b $jumper_b [expr {$cascode_y + 1.9}]] {
     set sx [expr {$x + 0.645}]
-    vwire m2 $sx [expr {$cascode_y + 1.0}] [expr {$bus_y + 0.3}]
-    via_at via1 $sx $bus_y 0.26
+    strip_via $sx $y
+    via_at via1 $jumper $y 0.26
+    hwire m2 $y [expr {$jumper - 0.15}] [expr {$sx + 0.15}] 0.3
 }
 
-# sa and sb buses
-hwire m1 $sa_y [expr {[main_diff 2] - 0.3}] [expr {$cascode_a + 0.945}] 0.3
-hwire m1 $sb_y [expr {[main_diff 4] - 0.3}] [expr {$cascode_b + 0.945}] 0.3
+# rings to the vdd rail
+set ring_cascode [expr {$cascode_y - 3.33}]
+hwire m1 $ring_cascode [expr {$cascode_a - 1.19}] [expr {$vdd_rail + 0.6}] 0.23
+via_at via1 $vdd_rail $ring_cascode 0.26
 
 # vcp over both top gate contacts, out at the top edge
 set vcp_pad [expr {$cascode_y + 2.82}]
-set vcp_x   [expr {$cascode_b + 2.0}]
-rect m1 [expr {$cascode_a - 0.48}] [expr {$vcp_pad - 0.115}] \
-    [expr {$vcp_x + 0.19}] [expr {$vcp_pad + 0.115}]
+hwire m1 $vcp_pad [expr {$cascode_a - 0.48}] [expr {$cascode_b + 0.48}] 0.23
 via_at via1 $vcp_x $vcp_pad 0.26
-vwire m2 $vcp_x [expr {$vcp_pad - 0.2}] $height
+vwire m2 $vcp_x [expr {$vcp_pad - 0.2}] $height 0.4
 
 # ------------------------------------------------------------------------------
-# Release clamps
+# Switch row
 # ------------------------------------------------------------------------------
-# In the substrate left of the switches, with their rings on vss. The drains
-# drop to the mains ring on vdd, the sources to the sa and sb buses.
-set clamp_a 141.0
-set clamp_b 145.5
-set bus_y   [expr {$switch_y - 2.2}]
-foreach {name x source_bus} [list clampa $clamp_a $sa_y clampb $clamp_b $sb_y] {
-    device $name sky130_fd_pr__nfet_01v8_lvt $x $switch_y \
-        {w 0.42 l 1 nf 1 guard 1 topc 1 botc 1 viagb 100}
-    set dx [expr {$x - 0.645}]
-    set sx [expr {$x + 0.645}]
-    via_at via1 $dx $switch_y 0.26
-    vwire m2 $dx $main_ring [expr {$switch_y + 0.22}]
-    via_at via1 $dx $main_ring 0.26
-    via_at via1 $sx $switch_y 0.26
-    vwire m2 $sx $source_bus [expr {$switch_y + 0.22}]
-    via_at via1 $sx $source_bus 0.26
-    rect m1 [expr {$x - 0.3}] [expr {$bus_y - 0.1}] \
-        [expr {$x + 0.3}] [expr {$switch_y - 0.995 + 0.1}]
-}
-
-# gates on vgn
-set clamp_pad [expr {$switch_y + 0.485}]
-rect m1 [expr {$clamp_a - 0.48}] [expr {$clamp_pad - 0.115}] \
-    [expr {$vgn_riser + 0.19}] [expr {$clamp_pad + 0.115}]
-via_at via1 $vgn_riser $clamp_pad 0.26
-vwire m2 $vgn_riser [expr {($vgn_y1 + $vgn_y2) / 2.0}] [expr {$clamp_pad + 0.22}]
-via_at via2 $vgn_riser [expr {($vgn_y1 + $vgn_y2) / 2.0}] 0.4
-
-# ------------------------------------------------------------------------------
-# Power-down switches
-# ------------------------------------------------------------------------------
-# Each source is tied to its own ring on li. The rings reach vss or vdd on
-# met1 buses below the row, and pd runs over the top gate contacts.
-set pd_y  [expr {$switch_y + 0.8}]
-set pdb_y [expr {$switch_y + 2.6}]
+# Clamps and power-down switches stand in one row under Cc. Each source is
+# tied to its own ring on li, and the rings reach the vss and vdd buses
+# above the row. pd runs under the bottom gate contacts and leaves at the
+# bottom edge, and pdb runs below the row.
+set bus_y  [expr {$switch_y + 2.2}]
+set sb_y   [expr {$switch_y + 3.2}]
+set sa_y   [expr {$switch_y + 4.0}]
+set pd_y   [expr {$switch_y - 0.8}]
+set pdb_y  [expr {$switch_y - 2.6}]
 
 # name, device, centre, size, gate contact, ring and ring side from centre
 set switches [list \
-    pdvgn sky130_fd_pr__nfet_01v8 160.0 [expr {$switch_y + 0.25}] {w 0.5 l 20} 0.525 1.035 10.715 \
-    pdda  sky130_fd_pr__nfet_01v8 175.0 $switch_y {w 1 l 0.5} 0.775 1.285 0.965 \
-    invn  sky130_fd_pr__nfet_01v8 181.0 $switch_y {w 1 l 0.5} 0.775 1.285 0.965 \
-    invp  sky130_fd_pr__pfet_01v8 187.0 $switch_y {w 1 l 0.5} 0.82  1.33  0.965 \
-    pdvg  sky130_fd_pr__pfet_01v8 192.0 $switch_y {w 1 l 0.5} 0.82  1.33  0.965]
+    pdvgn sky130_fd_pr__nfet_01v8 115.8  [expr {$switch_y - 0.25}] {w 0.5 l 20} 0.525 1.035 10.715 \
+    invn  sky130_fd_pr__nfet_01v8 130.75 $switch_y {w 1 l 0.5} 0.775 1.285 0.965 \
+    invp  sky130_fd_pr__pfet_01v8 133.5  $switch_y {w 1 l 0.5} 0.82  1.33  0.965 \
+    pdvg  sky130_fd_pr__pfet_01v8 136.25 $switch_y {w 1 l 0.5} 0.82  1.33  0.965]
 foreach {name type x y size pad ring ring_x} $switches {
-    device $name $type $x $y [concat $size {nf 1 guard 1 topc 1 botc 1 viagb 100}]
+    device $name $type $x $y [concat $size {nf 1 guard 1 topc 1 botc 1 viagt 100}]
     set l [dict get $size l]
     set source [diff_x $x $l 1 1]
     rect li [expr {$source - 0.085}] [expr {$y - 0.15}] \
         [expr {$x + $ring_x + 0.085}] [expr {$y + 0.15}]
-    rect m1 [expr {$x - 0.3}] [expr {$bus_y - 0.1}] \
-        [expr {$x + 0.3}] [expr {$y - $ring + 0.1}]
+    rect m1 [expr {$x - 0.3}] [expr {$y + $ring - 0.1}] \
+        [expr {$x + 0.3}] [expr {$bus_y + 0.1}]
     set drain($name) [diff_x $x $l 1 0]
     set centre_y($name) $y
     set switch_x($name) $x
-    set pad_y($name) [expr {$y + $pad}]
+    set pad_y($name) [expr {$y - $pad}]
 }
 rect nwell [expr {$switch_x(invp) - 1.23}] [expr {$switch_y - 1.595}] \
     [expr {$switch_x(pdvg) + 1.23}] [expr {$switch_y + 1.595}]
 
+# The clamp drains rise to the deep n-well ring on vdd, and the sources to
+# the sa and sb buses from the jumpers.
+foreach {name x bus} [list clampa $clamp_a $sa_y clampb $clamp_b $sb_y] {
+    device $name sky130_fd_pr__nfet_01v8_lvt $x $switch_y \
+        {w 0.42 l 1 nf 1 guard 1 topc 1 botc 1 viagt 100}
+    set dx [expr {$x - 0.645}]
+    set sx [expr {$x + 0.645}]
+    via_at via1 $dx $switch_y 0.26
+    vwire m2 $dx [expr {$switch_y - 0.22}] $ring_y
+    via_at via1 $dx $ring_y 0.26
+    via_at via1 $sx $switch_y 0.26
+    vwire m2 $sx [expr {$switch_y - 0.22}] $bus
+    via_at via1 $sx $bus 0.26
+    rect m1 [expr {$x - 0.3}] [expr {$switch_y + 0.995 - 0.1}] \
+        [expr {$x + 0.3}] [expr {$bus_y + 0.1}]
+}
+hwire m1 $sa_y [expr {$clamp_a + 0.345}] [expr {$jumper_a + 0.15}] 0.3
+hwire m1 $sb_y [expr {$clamp_b + 0.345}] [expr {$jumper_b + 0.15}] 0.3
+vwire m1 $jumper_a [expr {$sa_y - 0.15}] [expr {$cascode_y + 1.15}] 0.3
+vwire m1 $jumper_b [expr {$sb_y - 0.15}] [expr {$cascode_y + 2.05}] 0.3
+
+# clamp gates and the pdvgn drain on vgn
+set clamp_pad [expr {$switch_y + 0.485}]
+rect m1 [expr {$clamp_a - 0.48}] [expr {$clamp_pad - 0.115}] \
+    [expr {$vgn_riser + 0.19}] [expr {$clamp_pad + 0.115}]
+via_at via1 $vgn_riser $clamp_pad 0.26
+vwire m2 $vgn_riser [expr {$centre_y(pdvgn) - 0.3}] [channel_mid vgn] 0.4
+via_at via2 $vgn_riser [channel_mid vgn] 0.4
+via_at via1 $drain(pdvgn) $centre_y(pdvgn) 0.26
+hwire m2 $centre_y(pdvgn) [expr {$vgn_riser - 0.2}] [expr {$drain(pdvgn) + 0.3}]
+
 # supply buses
 hwire m1 $bus_y [expr {$vss_riser - 0.3}] [expr {$switch_x(invn) + 1.2}] 0.4
 via_at via1 $vss_riser $bus_y 0.26
-vwire m2 $vss_riser [expr {($vss_y1 + $vss_y2) / 2.0}] [expr {$bus_y + 0.3}]
-via_at via2 $vss_riser [expr {($vss_y1 + $vss_y2) / 2.0}] 0.4
-hwire m1 $bus_y [expr {$switch_x(invp) - 1.0}] [expr {$vdd_rail + 1.0}] 0.4
+vwire m2 $vss_riser [channel_mid vss] [expr {$bus_y + 0.3}] 0.4
+via_at via2 $vss_riser [channel_mid vss] 0.4
+hwire m1 $bus_y [expr {$switch_x(invp) - 1.0}] [expr {$vdd_rail + 0.6}] 0.4
 via_at via1 $vdd_rail $bus_y 0.26
 
-# pd over the gate contacts, out at the top edge
-rect m1 [expr {$switch_x(pdvgn) - 9.98}] [expr {$pd_y - 0.14}] \
-    [expr {$switch_x(invp) + 0.23}] [expr {$pd_y + 0.135}]
-set pd_x 178.0
-rect m1 [expr {$pd_x - 0.19}] [expr {$pd_y - 0.14}] [expr {$pd_x + 0.19}] [expr {$pd_y + 0.4}]
-via via1 [expr {$pd_x - 0.13}] $pd_y [expr {$pd_x + 0.13}] [expr {$pd_y + 0.26}]
-vwire m2 $pd_x [expr {$pd_y - 0.1}] $height
+# pd under the bottom gate contacts, out at the bottom edge
+rect m1 [expr {$switch_x(pdvgn) - 9.98}] [expr {$pd_y - 0.135}] \
+    [expr {$switch_x(invp) + 0.23}] [expr {$pd_y + 0.14}]
+rect m1 [expr {$pd_x - 0.19}] [expr {$pd_y - 0.4}] [expr {$pd_x + 0.19}] [expr {$pd_y + 0.14}]
+via via1 [expr {$pd_x - 0.13}] [expr {$pd_y - 0.26}] [expr {$pd_x + 0.13}] $pd_y
+vwire m2 $pd_x 0.0 [expr {$pd_y + 0.1}] 0.4
 
-# drains on the switch row
-foreach name {pdvgn pdda invn invp pdvg} {
+# switch drains, the vg switch on the casb riser
+foreach name {invn invp pdvg} {
     via_at via1 $drain($name) $centre_y($name) 0.26
 }
-hwire m2 $centre_y(pdvgn) [expr {$vgn_riser - 0.3}] [expr {$drain(pdvgn) + 0.3}]
-
-# da and vg straight down through the cascode drains to their channels
-vwire m2 $drain(pdda) [expr {($da_y1 + $da_y2) / 2.0}] [expr {$switch_y + 0.3}]
-via_at via2 $drain(pdda) [expr {($da_y1 + $da_y2) / 2.0}] 0.4
-vwire m2 $drain(pdvg) [expr {($vg_y1 + $vg_y2) / 2.0}] [expr {$switch_y + 0.3}]
-via_at via2 $drain(pdvg) [expr {($vg_y1 + $vg_y2) / 2.0}] 0.4
 
 # pdb from the inverter to the vg switch gate
 foreach name {invn invp} {
-    vwire m2 $drain($name) [expr {$switch_y - 0.3}] [expr {$pdb_y + 0.3}]
+    vwire m2 $drain($name) [expr {$pdb_y - 0.3}] [expr {$switch_y + 0.3}]
 }
 set gate_x $switch_x(pdvg)
 set gate_y $pad_y(pdvg)
-rect m1 [expr {$gate_x - 0.19}] [expr {$gate_y - 0.115}] \
-    [expr {$gate_x + 0.19}] [expr {$gate_y + 0.35}]
-via via1 [expr {$gate_x - 0.13}] [expr {$gate_y}] \
-    [expr {$gate_x + 0.13}] [expr {$gate_y + 0.26}]
-vwire m2 $gate_x [expr {$gate_y - 0.1}] [expr {$pdb_y + 0.3}]
+rect m1 [expr {$gate_x - 0.19}] [expr {$gate_y - 0.35}] \
+    [expr {$gate_x + 0.19}] [expr {$gate_y + 0.115}]
+via via1 [expr {$gate_x - 0.13}] [expr {$gate_y - 0.26}] \
+    [expr {$gate_x + 0.13}] $gate_y
+vwire m2 $gate_x [expr {$pdb_y - 0.3}] [expr {$gate_y + 0.1}]
 hwire m2 $pdb_y [expr {$drain(invn) - 0.3}] [expr {$gate_x + 0.3}]
 
 # ------------------------------------------------------------------------------
 # Capacitors
 # ------------------------------------------------------------------------------
-# Both arrays sit over the mirror rows, clear of the pair. Each is the kit's
-# column turned on its side, so that its bottom plate strip faces the channels
-# and its top plate is reached at the ends.
-set half [device cc sky130_fd_pr__cap_mim_m3_1 25.4 [expr {$cap_y + 12.08}] \
-    {w 22.3 l 22.3 nx 1 ny 2} 90]
-set cc_x1 [expr {25.4 - [lindex $half 0]}]
-set half [device cvg sky130_fd_pr__cap_mim_m3_1 103.2 [expr {$cap_y + 13.43}] \
+# Each array is the kit's column turned on its side, so that its bottom plate
+# strip faces the channels. The vg capacitor is centred over the mirror rows
+# and Cc sits over the switch row, both clear of the pair, and no vgn or vr
+# wire runs under the vg capacitor.
+set half [device cvg sky130_fd_pr__cap_mim_m3_1 $main_x [expr {$cap_y + 13.43}] \
     {w 25 l 25 nx 1 ny 4} 90]
-set cvg_x2 [expr {103.2 + [lindex $half 0]}]
-set cvg_y2 [expr {$cap_y + 2.0 * [lindex $half 1]}]
+set cvg_x1 [expr {$main_x - [lindex $half 0]}]
+set cvg_x2 [expr {$main_x + [lindex $half 0]}]
+set half [device cc sky130_fd_pr__cap_mim_m3_1 $cc_x [expr {$vgn_y1 + 0.3 - 12.08}] \
+    {w 22.3 l 22.3 nx 1 ny 2} 90]
 
-# Cc: top plate on da at the left end, bottom plate on vgn
-rect m4 [expr {$cc_x1 - 0.9}] [expr {$cap_y + 1.855}] [expr {$cc_x1 + 1.5}] [expr {$cap_y + 2.855}]
-rect m4 [expr {$cc_x1 - 0.9}] $da_y1 [expr {$cc_x1 - 0.4}] [expr {$cap_y + 2.855}]
-via_at via3 [expr {$cc_x1 - 0.65}] [expr {($da_y1 + $da_y2) / 2.0}] 0.32
-rect m4 32.74 $vgn_y1 33.26 [expr {$cap_y + 0.3}]
-via_at via3 33.0 [expr {($vgn_y1 + $vgn_y2) / 2.0}] 0.32
-
-# vg capacitor: bottom plate on vg, top plate on vdd at the right end
-foreach x {60.0 120.0} {
-    rect m4 [expr {$x - 0.26}] $vg_y1 [expr {$x + 0.26}] [expr {$cap_y + 0.3}]
-    via_at via3 $x [expr {($vg_y1 + $vg_y2) / 2.0}] 0.32
+# vg capacitor bottom plates onto the vg channel, and its top plate on vdd
+# along the top edge to the left riser and the rail
+rect m3 [expr {$cvg_x1 + 0.6}] [channel_mid vg] [expr {$cvg_x2 - 0.6}] [expr {$cap_y + 0.3}]
+hwire m4 $vdd_link 0.1 [expr {$width - 0.1}] 1.2
+foreach x [list 0.4 $vdd_rail] {
+    via_at via3 $x $vdd_link 0.32
+    via_at via2 $x $vdd_link 0.4
 }
-set link_y [expr {$cvg_y2 - 1.2}]
-rect m4 [expr {$cvg_x2 - 1.5}] [expr {$link_y - 0.8}] [expr {$vdd_rail + 0.6}] [expr {$cvg_y2 - 0.4}]
-via_at via3 $vdd_rail $link_y 0.32
-via_at via2 $vdd_rail $link_y 0.4
+via_at via1 0.4 $vdd_link 0.26
+
+# Cc top plate on da from the channel above. The link lands over the second
+# unit, because the array's top metal leaves the gap between units open.
+set da_link [expr {$cc_x + 3.0}]
+rect m4 [expr {$da_link - 0.26}] [expr {$vgn_y1 - 1.6}] [expr {$da_link + 0.26}] [channel_mid da]
+via_at via3 $da_link [channel_mid da] 0.32
 
 # ------------------------------------------------------------------------------
 # Ports and labels
 # ------------------------------------------------------------------------------
 set ports [list \
-    vdd  m2 [expr {$vdd_rail - 1.0}] [expr {$height - 1.0}] [expr {$vdd_rail + 1.0}] $height \
+    vdd  m2 [expr {$vdd_rail - 0.7}] [expr {$height - 1.0}] [expr {$vdd_rail + 0.7}] $height \
     vss  m3 0.0 $vss_y1 1.0 $vss_y2 \
-    pd   m2 [expr {$pd_x - 0.3}] [expr {$height - 1.0}] [expr {$pd_x + 0.3}] $height \
+    pd   m2 [expr {$pd_x - 0.2}] 0.0 [expr {$pd_x + 0.2}] 1.0 \
     vgn  m3 0.0 $vgn_y1 1.0 $vgn_y2 \
     da   m3 0.0 $da_y1 1.0 $da_y2 \
-    vg   m3 13.5 $vg_y1 14.5 $vg_y2 \
-    vcp  m2 [expr {$vcp_x - 0.3}] [expr {$height - 1.0}] [expr {$vcp_x + 0.3}] $height \
+    vg   m3 0.0 $vg_y1 1.0 $vg_y2 \
+    vcp  m2 [expr {$vcp_x - 0.2}] [expr {$height - 1.0}] [expr {$vcp_x + 0.2}] $height \
     vr   m3 [expr {$centre - 1.5}] $vr_y1 [expr {$centre + 1.5}] $vr_y2]
 set index 0
 foreach {name layer x1 y1 x2 y2} $ports {
@@ -501,9 +536,9 @@ foreach {name layer x1 y1 x2 y2} $ports {
 
 # inner nets, named in the extracted netlist
 set inner [list \
-    sa  m1 100.0 [expr {$sa_y - 0.15}] 101.0 [expr {$sa_y + 0.15}] \
-    sb  m1 100.0 [expr {$sb_y - 0.15}] 101.0 [expr {$sb_y + 0.15}] \
-    pdb m2 183.0 [expr {$pdb_y - 0.3}] 184.0 [expr {$pdb_y + 0.3}]]
+    sa  m1 [expr {$jumper_a - 0.15}] 38.0 [expr {$jumper_a + 0.15}] 39.0 \
+    sb  m1 [expr {$jumper_b - 0.15}] 38.0 [expr {$jumper_b + 0.15}] 39.0 \
+    pdb m2 [expr {$drain(invp) - 0.3}] [expr {$pdb_y - 0.3}] [expr {$drain(invp) + 0.3}] [expr {$pdb_y + 0.3}]]
 foreach {name layer x1 y1 x2 y2} $inner {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer

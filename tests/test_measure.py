@@ -168,6 +168,49 @@ def test_output_settled_at_picoamperes_is_dead(order):
     assert seconds == pytest.approx(TIME[-1] - EVENT)
 
 
+def overshooting(peak, at):
+    """Output that rises to peak times its final 1 uA at the given time, then decays."""
+    bump = (peak - 1) * np.exp(-((TIME - at) / 3e-6) ** 2)
+    return np.where(TIME < EVENT, 0.0, 1e-6 * (1 + bump))
+
+
+def test_overshoot_of_one_output():
+    ratio, index = measure.overshoot(TIME, [overshooting(2.5, 40e-6)], EVENT)
+    assert ratio == pytest.approx(2.5, rel=1e-3)
+    assert index == 0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_overshoot_takes_the_worst_output(order):
+    outputs = [overshooting(1.3, 40e-6), overshooting(3.1, 60e-6)]
+    if order:
+        outputs.reverse()
+    ratio, index = measure.overshoot(TIME, outputs, EVENT)
+    assert ratio == pytest.approx(3.1, rel=1e-3)
+    assert index == 1 - order
+
+
+def test_overshoot_of_a_monotonic_rise_is_one():
+    ratio, index = measure.overshoot(TIME, [rising(5e-6)], EVENT)
+    assert ratio == pytest.approx(1.0, abs=1e-6)
+
+
+def test_overshoot_counts_from_the_wake():
+    glitch = rising(2e-6) + np.where(np.abs(TIME - 10e-6) < 0.05e-6, 3e-6, 0.0)
+    assert measure.overshoot(TIME, [glitch], EVENT)[0] == pytest.approx(1.0, abs=1e-6)
+    assert measure.overshoot(TIME, [glitch], 5e-6)[0] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_overshoot_with_the_wake_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.overshoot(TIME, [rising(2e-6)], 300e-6)
+
+
+def test_overshoot_of_a_dead_output_fails():
+    with pytest.raises(measure.MeasureError, match="no overshoot ratio"):
+        measure.overshoot(TIME, [rising(2e-6), np.full_like(TIME, 1.3e-12)], EVENT)
+
+
 def test_event_outside_the_run_fails():
     with pytest.raises(measure.MeasureError, match="outside the run"):
         measure.settle_time(TIME, [rising(2e-6)], 300e-6)
@@ -243,12 +286,34 @@ def write_settle_file(path, taus):
 def test_settle_command_reads_event_file(tmp_path, capsys):
     taus = [2e-6] * 11 + [6e-6]
     write_settle_file(tmp_path / "settle.txt", taus)
-    (tmp_path / "event.txt").write_text(f"event {EVENT}\n")
+    (tmp_path / "event.txt").write_text(f"event {EVENT}\nwake {EVENT}\n")
     assert measure.main(["settle", str(tmp_path / "settle.txt"), "--event-file", str(tmp_path / "event.txt")]) == 0
     printed = capsys.readouterr().out
     settle = float(printed.split("settle_us = ")[1].split()[0])
     assert settle == pytest.approx(6 * math.log(50), abs=0.1)
     assert "startup_na = 25\n" in printed
+    assert "release_overshoot = 1\n" in printed
+
+
+def test_settle_command_with_a_dead_output_prints_no_overshoot(tmp_path, capsys):
+    names = measure.OUTPUTS + ["ivdd_su"]
+    columns = [TIME] + [rising(2e-6)] * 11 + [np.full_like(TIME, 4e-10), np.full_like(TIME, 25e-9)]
+    np.savetxt(tmp_path / "settle.txt", np.array(columns).T[::10], fmt="%.9e",
+               header=" time " + " ".join(names), comments="")
+    (tmp_path / "event.txt").write_text(f"event {EVENT}\nwake {EVENT}\n")
+    assert measure.main(["settle", str(tmp_path / "settle.txt"), "--event-file", str(tmp_path / "event.txt")]) == 0
+    printed = capsys.readouterr().out
+    assert "not settled" in printed
+    assert f"settle_us = {(TIME[-1] - EVENT) * 1e6:.4g}" in printed
+    assert "release_overshoot =" not in printed
+    assert "no release_overshoot" in printed
+
+
+def test_settle_command_without_wake_line_fails(tmp_path, capsys):
+    write_settle_file(tmp_path / "settle.txt", [2e-6] * 12)
+    (tmp_path / "event.txt").write_text(f"event {EVENT}\n")
+    assert measure.main(["settle", str(tmp_path / "settle.txt"), "--event-file", str(tmp_path / "event.txt")]) == 1
+    assert "release_overshoot" not in capsys.readouterr().out
 
 
 def test_settle_command_without_event_line_fails(tmp_path, capsys):
@@ -442,7 +507,7 @@ def write_rails_file(folder, waves, names=None, garble=None):
 
 def settle_arguments(folder):
     write_settle_file(folder / "settle.txt", [2e-6] * 12)
-    (folder / "event.txt").write_text(f"event {EVENT}\n")
+    (folder / "event.txt").write_text(f"event {EVENT}\nwake {EVENT}\n")
     return ["settle", str(folder / "settle.txt"), "--event-file", str(folder / "event.txt"),
             "--rails", str(folder / "rails.txt")]
 

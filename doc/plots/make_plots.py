@@ -8,6 +8,7 @@ import io
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -295,68 +296,112 @@ def plot_output_temperature(replot):
 
 
 # ------------------------------------------------------------------------------
-# Settling after pd release
+# Wake-up after pd release, before and after the injection limit
 # ------------------------------------------------------------------------------
-def plot_settle_pdrel(replot):
-    name = "ss_cold"
-    corner = load_corners()[name]
-    runs = signoff_sim("pdrel", ["pdrel"], [name], replot=replot)
-    folder = runs.folder("pdrel", name)
-    check_extracted(folder)
+WAKE_CORNERS = ["ss_cold", "ff_hot"]
+WAKE_SPAN_US = (-2, 40)
+OVERSHOOT_LIMIT = 1.5
+BEFORE_PATCH = os.path.join("doc", "plots", "before_limit.patch")
+BEFORE_TREE = os.path.join(PLOTS, "before_tree")
 
-    columns = read_columns(os.path.join(folder, "settle.txt"), ["time"] + measure.OUTPUTS)
-    event = read_values(os.path.join(folder, "event.txt")).get("event")
-    if event is None:
-        raise PlotError(f"{os.path.relpath(folder, ROOT)}/event.txt: no line 'event'")
-    time = columns["time"]
+
+def before_tree(replot):
+    """A scratch copy of the cells, benches and configurations with the
+    earlier start-up put back by doc/plots/before_limit.patch."""
+    tree = os.path.join(ROOT, BEFORE_TREE)
+    if replot:
+        return tree
+    shutil.rmtree(tree, ignore_errors=True)
+    for part in ("cells", "benches", "signoff"):
+        shutil.copytree(os.path.join(ROOT, part), os.path.join(tree, part))
+    os.makedirs(os.path.join(tree, PLOTS))
     try:
-        seconds, settled = measure.settle_time(time, [columns[output] for output in measure.OUTPUTS], event,
-                                               band=SETTLE_BAND)
+        result = subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(ROOT, BEFORE_PATCH)], cwd=tree,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise PlotError("patch is not on the PATH") from None
+    if result.returncode != 0:
+        raise PlotError(f"{BEFORE_PATCH} does not apply: {result.stdout.strip()}")
+
+    # the settling benches save the nets of the cells they run
+    result = subprocess.run([sys.executable, os.path.join("benches", "measure.py"), "nets"], cwd=tree,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if result.returncode != 0:
+        raise PlotError(f"nets of the earlier cells: {result.stderr.strip()}")
+    with open(os.path.join(tree, "benches", "nets.spice"), "w") as handle:
+        handle.write(result.stdout)
+    return tree
+
+
+def wake_curves(folder, name):
+    """Outputs over their final values, with the bench's own settling and overshoot."""
+    columns = read_columns(os.path.join(folder, "settle.txt"), ["time"] + measure.OUTPUTS)
+    times = read_values(os.path.join(folder, "event.txt"))
+    if "event" not in times or "wake" not in times:
+        raise PlotError(f"{os.path.relpath(folder, ROOT)}/event.txt: no line 'event' or 'wake'")
+    time = columns["time"]
+    outputs = [columns[output] for output in measure.OUTPUTS]
+    try:
+        seconds, settled = measure.settle_time(time, outputs, times["event"], band=SETTLE_BAND)
+        ratio, _ = measure.overshoot(time, outputs, times["wake"])
     except measure.MeasureError as error:
         raise PlotError(f"pdrel {name}: {error}") from None
     if not settled:
         raise PlotError(f"pdrel {name}: an output is outside {SETTLE_BAND:.0%} at the end of the run, or dead")
-    printed = read_figure(os.path.join(folder, "post.log"), "settle_us")
-    settle_us = seconds * 1e6
-    if abs(settle_us - printed) > 1e-3 * printed + 0.01:
-        raise PlotError(f"pdrel {name}: settling recomputed as {settle_us:.4g} us, the bench printed {printed:g} us")
-
+    post = os.path.join(folder, "post.log")
+    for figure, value in (("settle_us", seconds * 1e6), ("release_overshoot", ratio)):
+        printed = read_figure(post, figure)
+        if abs(value - printed) > 1e-3 * abs(printed) + 0.01:
+            raise PlotError(f"pdrel {name}: {figure} recomputed as {value:.4g}, the bench printed {printed:g}")
     tail = time >= time[-1] - 10e-6
-    final = np.mean([columns[output][tail].mean() for output in measure.OUTPUTS]) * 1e6
-    since = (time - event) * 1e6
-    shown = since >= -10
+    shares = {output: columns[output] / columns[output][tail].mean() for output in measure.OUTPUTS}
+    return (time - times["event"]) * 1e6, shares, seconds * 1e6, ratio
 
-    figure, axes = new_figure(
-        f"Outputs after pd release, corner {name} ({describe_corner(corner)})",
-        f"Extracted leaves, pdrel bench (supply up, pd released at {event * 1e6:g} us). Lower panel: the same "
-        f"run within {3 * SETTLE_BAND:.0%} of final.\n"
-        "Settling is the last time any output leaves its band, as measure.py computes it.",
-        rows=2, size=(WIDTH_IN, 5.0))
-    for axis in axes:
-        axis.axhspan(final * (1 - SETTLE_BAND), final * (1 + SETTLE_BAND), color="0.9", zorder=0)
-        for output in measure.OUTPUTS:
-            colour = "tab:blue" if output.startswith("isnk") else "tab:orange"
-            axis.plot(since[shown], columns[output][shown] * 1e6, color=colour, linewidth=0.6)
-        axis.axvline(0, color="0.4", linewidth=0.8, linestyle=":")
-        axis.axvline(SETTLE_LIMIT_US, color="tab:red", linewidth=1.0, linestyle="--")
-        axis.axvline(settle_us, color="tab:green", linewidth=1.0)
-        axis.set_ylabel("Output current (uA)", fontsize=9)
-        style(axis)
-    axes[0].plot([], [], color="tab:blue", linewidth=0.8, label="isnk0..7")
-    axes[0].plot([], [], color="tab:orange", linewidth=0.8, label="isrc0..3")
-    axes[0].fill_between([], [], color="0.9", label=f"{SETTLE_BAND:.0%} of final, {final:.4f} uA")
-    axes[0].plot([], [], color="tab:red", linestyle="--", label=f"{SETTLE_LIMIT_US} us limit")
-    axes[0].plot([], [], color="tab:green", label=f"settled, {settle_us:.1f} us")
-    axes[0].legend(fontsize=7, loc="upper right")
-    axes[0].text(-1, 0.5, "pd released", transform=axes[0].get_xaxis_transform(), fontsize=7, color="0.3",
-                 rotation=90, ha="right", va="center")
-    axes[1].set_ylim(final * (1 - 3 * SETTLE_BAND), final * (1 + 3 * SETTLE_BAND))
-    axes[1].set_xlim(-10, since[-1])
-    axes[1].set_xlabel("Time after pd release (us)", fontsize=9)
 
-    save(figure, "settle_pdrel_ss_cold.png", "the pdrel bench (signoff sim)")
-    print(f"settle_pdrel_ss_cold: settled {settle_us:.2f} us after release (limit {SETTLE_LIMIT_US} us), "
-          f"final {final:.4f} uA")
+def plot_wake_pdrel(replot):
+    corners = load_corners()
+    after = signoff_sim("pdrel", ["pdrel"], WAKE_CORNERS, replot=replot)
+    tree = before_tree(replot)
+    before = signoff_sim("pdrel_before", ["pdrel"], WAKE_CORNERS, replot=replot, root=tree, schematic=True)
+
+    figure, grid = plt.subplots(2, 2, figsize=(WIDTH_IN, 5.2), dpi=DPI, sharex=True, sharey=True,
+                                layout="constrained")
+    figure.get_layout_engine().set(rect=(0, 0.07, 1, 0.93))
+    figure.suptitle("Outputs after pd release, before and after the injection limit", fontsize=10)
+    figure.text(0.012, 0.01,
+                "pdrel bench (supply up, pd released at 0), each output over its own final value. Top: the "
+                "earlier start-up, all leaves as schematics\n(doc/plots/before_limit.patch on a copy). "
+                "Bottom: this start-up on the extracted leaves. Dashed: the 1.5 limit of release_overshoot.",
+                fontsize=6.5, color="0.3", ha="left", va="bottom", gid="footnote")
+    summary = []
+    for column, name in enumerate(WAKE_CORNERS):
+        for row, (runs, label) in enumerate(((before, "before"), (after, "after"))):
+            folder = runs.folder("pdrel", name)
+            if label == "after":
+                check_extracted(folder)
+            since, shares, settle_us, ratio = wake_curves(folder, f"{name} {label}")
+            shown = (since >= WAKE_SPAN_US[0]) & (since <= WAKE_SPAN_US[1])
+            axis = grid[row][column]
+            axis.axhspan(1 - SETTLE_BAND, 1 + SETTLE_BAND, color="0.9", zorder=0)
+            for output, share in shares.items():
+                colour = "tab:blue" if output.startswith("isnk") else "tab:orange"
+                axis.plot(since[shown], share[shown], color=colour, linewidth=0.6)
+            axis.axhline(OVERSHOOT_LIMIT, color="tab:red", linewidth=1.0, linestyle="--")
+            axis.axvline(settle_us, color="tab:green", linewidth=1.0)
+            axis.set_title(f"{label}, {name}: peak {ratio:.2f}, settled {settle_us:.1f} us", fontsize=8)
+            style(axis)
+            summary.append(f"{label} {name} {ratio:.3f}x {settle_us:.2f} us")
+        grid[1][column].set_xlabel("Time after pd release (us)", fontsize=8)
+    for row in grid:
+        row[0].set_ylabel("Output / final", fontsize=8)
+    grid[0][0].plot([], [], color="tab:blue", linewidth=0.8, label="isnk0..7")
+    grid[0][0].plot([], [], color="tab:orange", linewidth=0.8, label="isrc0..3")
+    grid[0][0].plot([], [], color="tab:green", label="settled (2%)")
+    grid[0][0].legend(fontsize=6, loc="upper right")
+    grid[0][0].set_xlim(*WAKE_SPAN_US)
+
+    save(figure, "wake_pdrel.png", "the pdrel bench (signoff sim), and a patched copy for the earlier start-up")
+    print("wake_pdrel: " + "; ".join(summary) + f" ({', '.join(describe_corner(corners[n]) for n in WAKE_CORNERS)})")
 
 
 # ------------------------------------------------------------------------------
@@ -585,7 +630,7 @@ FIGURES = {
     "gmr_temperature": plot_gmr_temperature,
     "trim_temperature": plot_trim_temperature,
     "output_temperature": plot_output_temperature,
-    "settle_pdrel_ss_cold": plot_settle_pdrel,
+    "wake_pdrel": plot_wake_pdrel,
     "sink_compliance": plot_sink_compliance,
     "loop_worst": plot_loop_worst,
     "layout": plot_layouts,

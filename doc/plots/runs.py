@@ -57,19 +57,20 @@ def describe_corner(corner):
 class Runs:
     """The run folders of one signoff sim call, by bench and place."""
 
-    def __init__(self, out, places):
+    def __init__(self, out, places, root=ROOT):
         self.out = out
         self.places = places
+        self.root = root
 
     def folder(self, bench, where):
         name = where.replace(" ", "_").replace("=", "_")
-        path = os.path.join(ROOT, self.out, "spec", bench, name)
+        path = os.path.join(self.root, self.out, "spec", bench, name)
         if not os.path.isdir(path):
             raise PlotError(f"{os.path.relpath(path, ROOT)}: no run folder")
         return path
 
 
-def signoff_sim(out, benches, corners, config=CONFIG, at=None, replot=False):
+def signoff_sim(out, benches, corners, config=CONFIG, at=None, replot=False, root=ROOT, schematic=False):
     """Run benches at corners into build/plots/OUT and check every run.
 
     signoff sim exits 1 both for a failed run and for a row missed at a place
@@ -81,23 +82,25 @@ def signoff_sim(out, benches, corners, config=CONFIG, at=None, replot=False):
                "--samples", "0", "-j", str(JOBS), "--out", out]
     for sweep in [at] if isinstance(at, str) else at or []:
         command += ["--at", sweep]
+    if schematic:
+        command.append("--schematic")
     log = out + ".log"
 
     if replot:
         print(f"replot: reading {out}")
-        with open(os.path.join(ROOT, log)) as handle:
+        with open(os.path.join(root, log)) as handle:
             text = handle.read()
         status = None
     else:
         print(" ".join(command), flush=True)
         try:
-            result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
+            result = subprocess.run(command, cwd=root, stdout=subprocess.PIPE,
                                     stderr=subprocess.STDOUT, text=True)
         except FileNotFoundError:
             raise PlotError("signoff is not on the PATH") from None
         text = result.stdout
         status = result.returncode
-        with open(os.path.join(ROOT, log), "w") as handle:
+        with open(os.path.join(root, log), "w") as handle:
             handle.write(text)
 
     places = {bench: [] for bench in benches}
@@ -128,7 +131,7 @@ def signoff_sim(out, benches, corners, config=CONFIG, at=None, replot=False):
                 raise PlotError(f"{bench}: no run at {', '.join(missing)} (see {log})")
     if status == 1:
         print(f"note: signoff sim reports rows missed at these places (see {log}); the runs themselves passed")
-    return Runs(out, places)
+    return Runs(out, places, root)
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,8 @@ sits in its own p-well over deep n-well with its body tied to its source, so
 the pair settles where I·R = n·UT·ln 4 and a device of the unit's size
 biased by any output has gm·R close to ln 4 at every corner. A PMOS-input
 five-transistor OTA forces the two drain voltages equal, a start-up injector
-lifts the loop out of its zero-current state, and a cascoded distribution
+lifts the loop out of its zero-current state without lifting any output above
+its final value, and a cascoded distribution
 delivers eight 1 uA sinks and four 1 uA sources. Absolute gm follows 1/R, so
 six static pins trim R in two's complement: a tester picks the code at 27 C
 whose sources read nearest 1 uA, which holds the replica's gm within 3.2% of
@@ -24,10 +25,10 @@ The top cell granite_bias is a netlist of five leaf cells.
               vdd                                   vdd_su
                |                                      |
    +-----------+------------+                 +-------+--------+
-   | gb_core               | vg, vcp, vr      | gb_startup     |
+   | gb_core               | vg,vcp,vr,da     | gb_startup     |
    |  PMOS mirror A/B      |----------------->|  current sense |
-   |  M1 | M2 (own p-well) |<-----------------|  injector      |
-   |  Cc, C(vg), pd        |   vgn            |  kick clamp    |
+   |  M1 | M2 (own p-well) |<-----------------|  injector,limit|
+   |  Cc, C(vg), pd        |   vgn            |  da join,clamp |
    +--+------+-----+-------+                  +----------------+
       | vr   | da  | vg                 +-----------------------------+
    +--+---+  |     |  +--------+  vgn   | gb_dist                     |
@@ -71,13 +72,13 @@ specification.
 | iout_spread | at most 10% | 0.018% | ss_cold | top | extracted leaves | met |
 | gm_r_typical | 1.3378 to 1.3655 | 1.3525 | tt | gmr | extracted leaves | met |
 | gm_r | 1.2836 to 1.418 | 1.3483 to 1.3530 | ss_cold, ff_hot | gmr | extracted leaves | met |
-| mismatch_isnk0..7 | sigma/mean at most 1.5% | 0.99 to 1.15% | tt, 30 seeds | top | extracted leaves | met |
-| mismatch_isrc0..3 | sigma/mean at most 1.5% | 0.70 to 0.83% | tt, 30 seeds | top | extracted leaves | met |
+| mismatch_isnk0..7 | sigma/mean at most 1.5% | 0.73 to 0.89% | tt, 30 seeds | top | extracted leaves | met |
+| mismatch_isrc0..3 | sigma/mean at most 1.5% | 0.79 to 0.92% | tt, 30 seeds | top | extracted leaves | met |
 | sink_compliance | at most 2% | 0.097% | ss_cold | comp | extracted leaves | met |
-| loop_pm | at least 55 deg | 71.7 deg | ff_hot | loop | extracted leaves | met |
-| settle_ramp | at most 50 us | 17.7 us | ss_cold, 10 us ramp | ramp | extracted leaves | met |
+| loop_pm | at least 55 deg | 71.5 deg | ff_hot | loop | extracted leaves | met |
+| settle_ramp | at most 50 us | 7.3 us | ss_cold, 10 us ramp | ramp | extracted leaves | met |
 | startup_current_ramp | at most 100 nA | 34.9 nA | ff_hot | ramp | extracted leaves | met |
-| settle_pd | at most 50 us | 19.4 us | ss_cold | pdrel | extracted leaves | met |
+| settle_pd | at most 50 us | 11.4 us | ss_cold | pdrel | extracted leaves | met |
 | startup_current_pd | at most 100 nA | 34.9 nA | ff_hot | pdrel | extracted leaves | met |
 | model_gm_r | at most 1.5 pp | 0.44 pp | ss_cold | model | model against extracted leaves | met |
 | line_sensitivity (stretch) | at most 1%/V | 0.66%/V | ff_hot | line | extracted leaves | met |
@@ -90,24 +91,31 @@ p-well, M2's isolated well against its deep n-well) may be forward-biased by
 more than 0.3 V, while the supply ramps, at pd release, or over a 1 us pd
 pulse from the running state. The bench reads the nets and junctions from the
 cell netlists. The supply-rejection row holds every output's change per volt
-of vdd, 100 Hz to 10 MHz, at 100% of the output. The model's own gm·R is held
+of vdd, 100 Hz to 10 MHz, at 100% of the output. The release_overshoot rows
+hold the peak of every output over its own final value, from the start of a
+ramp, a pd release or the end of a pd pulse, at 1.5. The model's own gm·R is held
 to the bounds of the gm_r row, so that a fault in the core moves a figure of
 the model too. The following table gives these rows.
 
 | Row | Limit | Result | Worst at | Bench | Status |
 |---|---|---|---|---|---|
-| rail_excursion_ramp | at most 300 mV | 203.4 mV (pull2) | ss_cold, 10 us ramp | ramp | met |
-| rail_excursion_pd | at most 300 mV | 201.4 mV (pull2) | ss_cold | pdrel | met |
-| rail_excursion_pulse | at most 300 mV | 202.4 mV (pull2) | ss_cold | pulse | met |
-| pd_current | at most 100 nA | 2.7 nA | ff_hot | pdrel | met |
-| settle_pulse | at most 50 us | 19.4 us | ss_cold | pulse | met |
+| rail_excursion_ramp | at most 300 mV | 186.3 mV (pull2) | ss_cold, 10 us ramp | ramp | met |
+| rail_excursion_pd | at most 300 mV | 182.9 mV (armed) | ff_hot | pdrel | met |
+| rail_excursion_pulse | at most 300 mV | 185.6 mV (pull2) | ss_cold | pulse | met |
+| pd_current | at most 100 nA | 4.8 nA | ff_hot | pdrel | met |
+| settle_pulse | at most 50 us | 11.1 us | ss_cold | pulse | met |
 | startup_current_pulse | at most 100 nA | 34.9 nA | ff_hot | pulse | met |
-| supply_rejection | at most 100 %/V | 57.9 %/V | ss_cold, 316 kHz | psrr | met |
+| supply_rejection | at most 100 %/V | 57.0 %/V | ss_cold, 299 kHz | psrr | met |
+| release_overshoot_ramp | at most 1.5 | 1.069 | ss_cold, 10 us ramp | ramp | met |
+| release_overshoot_pd | at most 1.5 | 1.138 | ff_hot | pdrel | met |
+| release_overshoot_pulse | at most 1.5 | 1.144 | ff_hot | pulse | met |
 | gm_r_model | 1.2836 to 1.418 | 1.3423 to 1.3548 | ss_cold, ff_hot | model | met |
 
 Before the release repair the nets between the long mains and their
 cascodes reached 5.6 V below vss at pd release (ff_hot), which the old rows,
-watching seven named nets, did not see (Granite-bias design failures, note 8.1). The
+watching seven named nets, did not see (Granite-bias design failures, note 8.1).
+Before the injection limit every output woke at 2.4 to 5.2 times its final
+value for several microseconds, which the settling rows pass (note 11.1). The
 supply-rejection figures at 100 kHz are 15 to 40 %/V for the sinks and 18 to
 49 %/V for the sources, and at 1 MHz 19 to 25 %/V and 37 to 45 %/V
 (Granite-bias datasheet, section 6).
@@ -125,14 +133,16 @@ rows from the same run.
 | trim_residual | at most 0.6% | 0.318% (code +16) | ss_cold | trim | met |
 | gm_trimmed | -5 to +5% | -2.93 to +1.52% (codes -24, +16) | ff_hot, ss_cold | trim | met |
 | trim_settle | at most 50 us | 11.2 us | ss_cold, +31 to -32 | trim_step | met |
-| rail_excursion_trim | at most 300 mV | 223.6 mV (pull2) | ss_cold, +31 to -32 | trim_step | met |
-| settle_ramp_trim | at most 50 us | 19.7 us | ss_cold, 10 us ramp, -32 | ramp | met |
+| rail_excursion_trim | at most 300 mV | 190.5 mV (pull2) | ss_cold, +31 to -32 | trim_step | met |
+| settle_ramp_trim | at most 50 us | 11.6 us | ss_cold, 10 us ramp, -32 | ramp | met |
 | startup_current_ramp_trim | at most 100 nA | 44.5 nA | ff_hot, -32 | ramp | met |
-| rail_excursion_ramp_trim | at most 300 mV | 223.0 mV (pull2) | ss_cold, 10 us ramp, +31 | ramp | met |
-| settle_pd_trim | at most 50 us | 21.4 us | ss_cold, -32 | pdrel | met |
+| rail_excursion_ramp_trim | at most 300 mV | 190.4 mV (pull2) | ss_cold, 10 us ramp, +31 | ramp | met |
+| release_overshoot_ramp_trim | at most 1.5 | 1.192 | ss_cold, 10 us ramp, -32 | ramp | met |
+| settle_pd_trim | at most 50 us | 12.9 us | ss_cold, +31 | pdrel | met |
 | startup_current_pd_trim | at most 100 nA | 44.5 nA | ff_hot, -32 | pdrel | met |
-| rail_excursion_pd_trim | at most 300 mV | 222.8 mV (pull2) | ss_cold, +31 | pdrel | met |
-| pd_current_trim | at most 100 nA | 2.7 nA | ff_hot | pdrel | met |
+| rail_excursion_pd_trim | at most 300 mV | 183.5 mV (pull2) | ss_cold, +31 | pdrel | met |
+| release_overshoot_pd_trim | at most 1.5 | 1.315 | ff_hot, -32 | pdrel | met |
+| pd_current_trim | at most 100 nA | 4.8 nA | ff_hot | pdrel | met |
 | trim_code_model | at most 1 code | 1 | ss_cold | model | met |
 | gm_trimmed_model | at most 0.5 pp | 0.32 pp | ss_cold | model | met |
 
@@ -151,18 +161,19 @@ configuration, on the extracted layout.
 
 | Leaf | Row | Limit | Result | Area |
 |---|---|---|---|---|
-| gb_core | mirror_ratio | 0.99 to 1.01 | 1.000 to 1.001 | 13522 um2 |
+| gb_core | mirror_ratio | 0.99 to 1.01 | 1.000 to 1.001 | 9723 um2 |
 | gb_core | pair_ratio | 3.96 to 4.04 | 4.000 to 4.003 | |
 | gb_rdeg | trim_dnl | at most 0.5 LSB | 0.094 to 0.169 LSB | 2010 um2 |
 | gb_rdeg | lsb | at most 0.75% | 0.677 to 0.679% | |
 | gb_rdeg | range_up | at most 0.85 | 0.790 to 0.791 | |
 | gb_rdeg | range_down | at least 1.21 | 1.2173 to 1.2175 | |
 | gb_ota | offset | -5 to 5 mV | 0.58 to 3.33 mV | 561 um2 |
-| gb_startup | inject_ua | at least 2 uA | 2.52 uA (ss_cold) | 740 um2 |
+| gb_startup | inject_ua | at least 2 uA | 2.53 uA (ss_cold) | 864 um2 |
+| gb_startup | cut_na | at most 100 nA | 0.002 nA | |
 | gb_startup | off_na | at most 20 nA | 0.002 nA | |
 | gb_dist | copy_error | at most 2% | 0.014 to 0.208% | 11518 um2 |
 
-The five leaves cover 28351 um2 before the top level is placed. copy_error
+The five leaves cover 24676 um2 before the top level is placed. copy_error
 is the worst sink against the sink reference's feed and source against the
 feeder, with the gates held by the bench. trim_dnl is the worst step between
 neighbouring codes over the 64 codes, against the mean step; range_up and
@@ -182,7 +193,7 @@ following table gives its figures from the same run.
 | ff_hot | 1.3548 | 1.3530 | +0.14 pp | 1.460 | 0.041 |
 
 The model also predicts the output spread (1.02% for a sink and 0.89% for a
-source at tt, against 0.99 to 1.15% and 0.70 to 0.83% in the 30-seed rows)
+source at tt, against 0.73 to 0.89% and 0.79 to 0.92% in the 30-seed rows)
 and estimates the output noise (0.13% at tt for isnk0, against 0.084% from
 the noise bench). From a 64-code simulation of gb_rdeg it picks the trim
 code (0, +17 and -24 against the transistors' 0, +16 and -24) and the trimmed
@@ -193,7 +204,7 @@ model beside the transistors, the areas and the main curves.
 
 The five planted faults are caught: M2's body on vss in the left M2 well
 (schematic and layout) moves gm_r_typical to 1.206 and the model's
-gm_r_model to 1.201, an injector held off (schematic and layout) leaves
+gm_r_model to 1.201, an injector whose gate is held on vdd_su (schematic and layout) leaves
 pdrel unsettled, a series link of gb_rdeg's fixed part that skips one unit
 fails LVS of gb_rdeg, and a 16-LSB trim segment drawn a unit short moves
 trim_dnl to 4.45 to 4.54 LSB.
@@ -207,13 +218,14 @@ at the drawn size. It has no row, so `signoff run` does not judge it. This
 item stays open in signoff/pending, with the drawn macro, which is not built
 yet.
 
-The crossing corners and a 300-sample mismatch run are recorded in
-doc/crossings.rst, both on the five extracted leaves. Over 300 seeds the
-worst output is isnk7 at 1.050% sigma over mean (95% interval 0.972 to
-1.141%), at the design aim of 1.05%. The 30-seed and 300-seed figures moved
-from the previous revision (1.000% worst over 300 seeds) because the trim's
-devices change every seed's draw; R's own spread barely changed (Granite-bias
-crossing corners and spread, section 2).
+The crossing corners and a 600-sample mismatch run are recorded in
+doc/crossings.rst, both on the five extracted leaves. Over seeds 1 to 300 the
+worst output is isnk4 at 1.040% sigma over mean (95% interval 0.963 to
+1.130%), within the design aim of 1.05%. Over seeds 301 to 600 it is isnk5
+at 1.137%, and over all 600 isnk5 at 1.087% (1.029 to 1.152%), a little
+above the aim (Granite-bias crossing corners and spread, section 2). At the
+six crossings release_overshoot is at most 1.351 (ff_hot_rhigh) and pd
+release settles in at most 16.9 us.
 
 ## 4 Use
 
@@ -231,7 +243,7 @@ every miss is on the list in signoff/pending.
 | `make BENCH CORNER=ss_cold` | one bench at one corner while designing (top, gmr, comp, loop, ramp, pdrel, pulse, line, psrr, noise, wells, model, trim, trim_step), after the layouts |
 | `make crossings` | the shortest bench of each block and the trim search at six crossing corners, on the extracted leaves, outside CI |
 | `make clients` | gm·R of client devices (nfet_01v8 from L = 0.15 to 4 um, a pfet_01v8) on the outputs at the three corners and the six crossings, outside CI |
-| `make mismatch-long` | the top bench with 300 mismatch samples at tt and the spread of each output, outside CI |
+| `make mismatch-long` | the top bench with 600 mismatch samples at tt and the spread of each output over seeds 1 to 300, 301 to 600 and all 600, outside CI |
 | `make plots` | the datasheet's plots in doc/, from `signoff sim` runs into build/plots and the drawn layouts |
 
 `make check` is the test command. CI runs `make sim` and then `make check` through `.ci/run`.
@@ -248,4 +260,4 @@ every miss is on the list in signoff/pending.
 | signoff/ | the sign-off configurations (the whole circuit and each drawn leaf), the locked limits and the list of open items |
 | tests/ | pytest of measure.py, the trim search, the trim_dnl deck, the model and the cell netlists, with their inputs and the planted fault patches in tests/cases/ |
 | doc/ | the datasheet and its plots, the design review, the design failure notes, and the crossing and mismatch runs |
-| doc/plots/ | the generator of the plots (`make plots`); every PNG in doc/ is generated by it |
+| doc/plots/ | the generator of the plots (`make plots`), and the patch that puts the earlier start-up back into a scratch copy for the wake-up plot; every PNG in doc/ is generated by it |
