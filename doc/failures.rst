@@ -914,3 +914,17 @@ vg in power-down, so M1 has about 1.1 V across it while off. pd_current
 rose from 0.32 to 2.01 nA at tt and from 2.74 to 4.81 nA at ff_hot (top run,
 extracted leaves), against the design's own 100 nA row. This was accepted
 for the join's gain in settling.
+
+11.14 The limit rings as it engages
+-----------------------------------
+
+Reading the start-up's inner nets showed armedb swinging between the rails
+at about 20 MHz for up to eight cycles when vgn first reaches the limit, with
+vgn moving by about 15 mV, before the limit settles (top run, extracted
+leaves, worst at ff_hot). The loop from vgn through the replica, the
+inverter and the injector's gate has two fast high-gain nodes behind the
+slow vgn node. A capacitor from armedb to vss lengthened the ringing
+instead (10 fF: 33 to 49 toggles against 17 to 21 in probe runs of the
+schematic start-up, 30 fF: 25 to 35), so none was added. The ringing ends
+microseconds before kick rises and moves no row, and it is recorded in the
+datasheet's open items.
