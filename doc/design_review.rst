@@ -24,8 +24,8 @@ review of the trim plan found. R30 belongs to the macro, which is not built
 yet and stays listed in signoff/pending.
 
 Reading the output waveforms of the landed design found R31, and the review
-of the trim plan found R34 beside R32, R33 and R35. A run at -40 C with a
-1.98 V supply found R36. Section 6 holds R31, R34 and R36.
+of the trim plan found R34 beside R32, R33 and R35. Runs with a supply high
+for the temperature found R36. Section 6 holds R31, R34 and R36.
 
 2. Findings
 ===========
@@ -417,8 +417,9 @@ and the finding on the macro's netlist, which is not built.
      - psrr at ss_cold and loop at ff_hot before and after the move, once
        the macro is built.
    * - R36
-     - At -40 C with 1.98 V, outputs wake above 1.5 times final: the
-       injection limit's pull-up rises with vdd_su.
+     - At supplies high for the temperature, outputs wake above 1.5 times
+       final: the injection limit's pull-up follows vdd_su.
      - minor
      - Documented (Granite-bias datasheet, section 10).
-     - No row; no project run pairs -40 C with 1.98 V.
+     - No row; no project run puts a higher supply than the corners pair
+       with the temperature.

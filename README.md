@@ -9,13 +9,13 @@ the pair settles where I·R = n·UT·ln 4 and a device of the unit's size
 biased by any output has gm·R close to ln 4 at every corner. A PMOS-input
 five-transistor OTA forces the two drain voltages equal, a start-up injector
 lifts the loop out of its zero-current state without lifting any output above
-1.5 times its final value, except at -40 C with a 1.98 V supply (Granite-bias
-datasheet, section 10), and a cascoded distribution delivers eight 1 uA sinks
-and four 1 uA sources. Absolute gm follows 1/R, so six static pins trim R in
-two's complement: a tester picks the code at 27 C whose sources read nearest
-1 uA, which holds the replica's gm within 3.2% of its typical value at the
-three sign-off corners and the six crossings. All five blocks are drawn in
-Magic from the kit's device generators, and every bench runs on their
+1.5 times its final value at the sign-off corners and the six crossings
+(Granite-bias datasheet, section 10), and a cascoded distribution delivers
+eight 1 uA sinks and four 1 uA sources. Absolute gm follows 1/R, so six static
+pins trim R in two's complement: a tester picks the code at 27 C whose sources
+read nearest 1 uA, which holds the replica's gm within 3.2% of its typical
+value at the three sign-off corners and the six crossings. All five blocks are
+drawn in Magic from the kit's device generators, and every bench runs on their
 extracted layouts.
 
 ## 1 Block diagram
